@@ -1,0 +1,45 @@
+* silvar_preamp: telescopic cascode preamplifier with steered test slices
+
+.subckt silvar_preamp INP INN OUTP OUTN VCMFB VBN VBP VCASN VCASP TESTP TESTN VDD VSS
+
+* tail, 20 units of the IREF diode: 200 uA
+xm9 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+
+* input pair, regular Vt; WL of 20 um2 and L of 0.5 um for offset, gm about 1.6 mS
+xm1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xm2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+
+* NMOS cascodes, low Vt to keep the pair's drain low; two fingers share the output drain
+xm3 OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.6
+xm4 OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.6
+
+* PMOS cascodes, low Vt so that VCASP sits well above ground
+xm5 OUTN VCASP AN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.6
+xm6 OUTP VCASP AP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.6
+
+* loads at 1.67 uA/um, the density of the bias reference: fixed part 37 uA
+xm7a AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=23.2 ps=46.6
+xm8a AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=23.2 ps=46.6
+* common-mode part 15 uA, driven by the CMFB amplifier
+xm7b AN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm8b AP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* test slices, 48 uA each: gm1 times 30 mV, so a steered slice is 60 mV at the input
+xm7s SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6
+xm8s SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6
+
+* slice steering: TESTP moves OUTN's slice to OUTP, TESTN moves OUTP's slice to OUTN
+xsnn SN TESTP AN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnp SN TESTPB AP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspp SP TESTN AP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspn SP TESTNB AN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* test pin inverters
+xitpn TESTPB TESTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xitpp TESTPB TESTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xitnn TESTNB TESTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xitnp TESTNB TESTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* estimated wire to the comparator and the divider
+cwp OUTP VSS 10f
+cwn OUTN VSS 10f
+.ends silvar_preamp
