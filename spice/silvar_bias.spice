@@ -25,7 +25,12 @@ xm1r VDD VCT FR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 * twice the unit: 10 uA through the replica stack and 10 uA through m1r
 xsfr FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCMREF about VDD - 0.5 V, the middle of the output window at 1.35 V input common mode
-xrcm VDD VCMREF VSS sky130_fd_pr__res_high_po w=0.35 l=53
-xscm VCMREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCMREF at 0.6 VDD: the middle of the output window stays near 0.6 VDD at
+* every corner at 1.35 V input common mode, and a ratio of equal units holds
+* over the resistor corners where an IR drop would not
+xrc1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrc2 RC1 VCMREF VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrc3 VCMREF RC3 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrc4 RC3 RC4 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrc5 RC4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 .ends silvar_bias

@@ -13,16 +13,17 @@ xm2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 
 xm3 OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.6
 xm4 OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.6
 
-* PMOS cascodes, low Vt so that VCASP sits well above ground
-xm5 OUTN VCASP AN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.6
-xm6 OUTP VCASP AP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.6
+* PMOS cascodes, low Vt so that VCASP sits well above ground; wide for a low
+* Vdsat, since they set the top of the output window
+xm5 OUTN VCASP AN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xm6 OUTP VCASP AP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
 
-* loads at 1.67 uA/um, the density of the bias reference: fixed part 37 uA
-xm7a AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=23.2 ps=46.6
-xm8a AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=23.2 ps=46.6
-* common-mode part 15 uA, driven by the CMFB amplifier
-xm7b AN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm8b AP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* loads at 1.67 uA/um, the density of the bias reference: fixed part 22 uA
+xm7a AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xm8a AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* common-mode part 45 uA, 2.5 times the CMFB diode, so it can reach 100 uA
+xm7b AN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xm8b AP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 * test slices, 48 uA each: gm1 times 30 mV, so a steered slice is 60 mV at the input
 xm7s SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6
 xm8s SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6
