@@ -1,0 +1,21 @@
+* silvar_rx: LVDS receiver, termination to output buffer
+
+.subckt silvar_rx PAD_P PAD_N VCT OUT TESTP TESTN IREF VDD VSS
+
+* IREF is the gate line of every NMOS current source (VBN)
+xterm PAD_P PAD_N VCT VSS silvar_term
+xbias IREF VCT VBP VCASN VCASP VCMREF VDD VSS silvar_bias
+xpa PAD_P PAD_N OUTP OUTN VCMFB IREF VBP VCASN VCASP TESTP TESTN VDD VSS silvar_preamp
+xcm OUTP OUTN VCMREF VCMFB IREF VDD VSS silvar_cmfb
+xcmp OUTP OUTN DEC IREF VDD VSS silvar_comp
+xbuf DEC OUT VDD VSS silvar_buf
+
+* estimated wire from the pads to the pair and along the bias lines
+cwpp PAD_P VSS 20f
+cwpn PAD_N VSS 20f
+cwbn IREF VSS 30f
+cwbp VBP VSS 20f
+cwcn VCASN VSS 20f
+cwcp VCASP VSS 20f
+cwcm VCMFB VSS 15f
+.ends silvar_rx
