@@ -72,8 +72,10 @@ module prbs7_checker (
                 lfsr       <= {lfsr[5:0], prediction};
                 block_bits <= block_bits + 5'd1;
 
+                // An error that lands on the block boundary opens the next
+                // block rather than being dropped.
                 if (block_bits == 5'd31)
-                    block_errors <= 3'd0;
+                    block_errors <= {2'b00, error_pending};
                 else if (error_pending)
                     block_errors <= block_errors + 3'd1;
 
