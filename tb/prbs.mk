@@ -14,3 +14,4 @@ $(TB_BUILD)/prbs_bench.vvp: $(PRBS_SOURCES)
 		exit 1; }
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s prbs_bench -o $@ $(PRBS_SOURCES)
+

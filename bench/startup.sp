@@ -1,0 +1,68 @@
+silvar startup: supply and reference ramped from zero with data running
+
+.param vcm=1.2
+.param vd=0.1
+.csparam half={vdd/2}
+
+* VDD and IREF rise together over 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+iref vdd iref pwl(0 0 1u 10u)
+
+* 1010 at 400 Mb/s from the start: bit k is +1 for even k, from 2 ns
+vpat pat 0 pulse(-1 1 2n 100p 100p 2.4n 5n)
+xrep rp rn rct 0 silvar_term
+irep rn rp dc 1m
+vrct rct 0 dc 1.2
+bsp sp 0 v = {vcm} + 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(pat)
+bsn sn 0 v = {vcm} - 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(pat)
+rsp sp padp 50
+rsn sn padn 50
+cct vct 0 10p
+
+vtp testp 0 dc 0
+vtn testn 0 dc 0
+xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+.include $ROOT/spice/silvar_rx.spice
+vddc vddc 0 {vdd}
+cwire out 0 5f
+xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save out
+tran 20p 3u
+
+* sample each bit 2.15 ns after it starts; the output follows from the bit
+* after the last wrong sample
+let last_wrong = 0
+let k = 0
+while k < 1190
+  let ts = 2n + 2.5n*k + 2.15n
+  meas tran sample find v(out) at = $&ts
+  let even = 1 - (k - 2*floor(k/2))
+  let wrong = 0
+  if even > 0.5
+    if sample < half
+      let wrong = 1
+    end
+  else
+    if sample > half
+      let wrong = 1
+    end
+  end
+  if wrong > 0.5
+    let last_wrong = ts
+    if k > 1150
+      echo "startup: the output still misses bits at the end of the run"
+      quit 1
+    end
+  end
+  let k = k + 1
+end
+let settle_ns = 1e9*(last_wrong + 2.5n - 1u)
+if settle_ns < 0
+  let settle_ns = 0
+end
+echo "settle_ns = $&settle_ns"
+.endc
+.end

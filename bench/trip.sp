@@ -1,0 +1,50 @@
+silvar trip: input trip points from a slow differential triangle
+
+.param vcm=1.2
+* triangle from -vpeak up to +vpeak and back, 1.4 us each way
+.param vpeak=0.08
+.param tramp=1.4u
+.csparam half={vdd/2}
+.csparam tturn={100n+tramp}
+
+vdd vdd 0 {vdd}
+vramp ramp 0 pwl(0 -1 100n -1 {100n+tramp} 1 {100n+2*tramp} -1)
+
+* pad drive through 50 ohm, scaled by a replica of the termination
+xrep rp rn rct 0 silvar_term
+irep rn rp dc 1m
+vrct rct 0 dc 1.2
+bsp sp 0 v = {vcm} + 0.5*{vpeak}*(1 + 100/(1000*(v(rp)-v(rn))))*v(ramp)
+bsn sn 0 v = {vcm} - 0.5*{vpeak}*(1 + 100/(1000*(v(rp)-v(rn))))*v(ramp)
+rsp sp padp 50
+rsn sn padn 50
+cct vct 0 10p
+
+iref vdd iref dc 10u
+vtp testp 0 dc 0
+vtn testn 0 dc 0
+xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+.include $ROOT/spice/silvar_rx.spice
+vddc vddc 0 {vdd}
+cwire out 0 5f
+xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save out padp padn
+tran 1n 2.9u
+let vin = v(padp) - v(padn)
+meas tran t_rise when v(out) = half rise = 1 td = 100n
+meas tran t_fall when v(out) = half fall = 1 td = $&tturn
+meas tran up find vin at = t_rise
+meas tran down find vin at = t_fall
+let rise_mv = 1000*up
+let fall_mv = 1000*down
+let offset_mv = (rise_mv + fall_mv)/2
+let hysteresis_mv = rise_mv - fall_mv
+echo "trip_rise_mv = $&rise_mv"
+echo "trip_fall_mv = $&fall_mv"
+echo "offset_mv = $&offset_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+.endc
+.end

@@ -1,0 +1,19 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. Figures are from the schematic, run with `signoff sim` at the corner named.
+
+## Preamplifier output collapsed to 0.32 V
+
+The first operating point of the preamplifier with its CMFB put both outputs at 0.32 V at tt, with the input pair and cascodes in triode and gm1 at 0.29 mS instead of 1.6 mS. The loads could not supply half the tail current: the VBP part, the test slice and the common-mode part gave 34, 44 and 26 uA against 105 uA, and the common-mode part was already at the end of its range with VCMFB at 0.62 V. The stack then settled where the tail current matched the loads, at the bottom of the window. We made the common-mode part wide enough to reach twice its nominal current, so the loop can always pull the outputs up.
+
+## Output common mode off the window at the slow corners
+
+With VCMREF set by 10 uA in a resistor (VDD - 0.55 V at tt), the output common mode sat 150 to 250 mV below VCMREF at ss_cold and ss_hot. The CMFB error pair (regular Vt, degenerated) had its tail node at 0.07 to 0.13 V with its gates near 0.95 V, so its tail was in triode and the loop lost its range. The resistor also moved VCMREF the wrong way over process: the middle of the output window is close to 0.6 VDD at every corner, while an IR drop grows at the slow corner. We moved VCMREF to a 2:3 divider of equal res_high_po units (0.6 VDD) and the error pair to wide low-Vt devices.
+
+## CMFB loop with no phase margin
+
+With the common-mode part 2.5 times the CMFB diode and an undegenerated error pair, the CM loop gain was 200 with its crossover at 290 MHz, past the pole at VCMFB (the diode's 1/gm against the gate load of the common-mode part, about 110 MHz). The phase at crossover was about -180 degrees. We cut the common-mode part to 1.5 times the diode, moved the rest into the fixed VBP part, and put 5 kohm of degeneration under each error device. The crossover fell to 70 to 130 MHz and the phase margin rose to 53 to 81 degrees over the five corners (`cmfb_loop` bench).
+
+## Tail current 8 % above its mirror ratio
+
+The tail was drawn as four 10 um fingers from a 2 um unit, and carried 209 to 228 uA instead of 200 uA over the corners. The kit's narrow-width effect makes a 2 um device weaker per micron than a 10 um one. We drew the tail as twenty 2 um fingers, the unit's own width.
