@@ -101,7 +101,18 @@ foreach level 0 1 -1
       let signal_worst = least
     end
   end
-  COMPMARGIN
+  let m = abs(@m.xrx.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if m < comp_worst
+    let comp_worst = m
+  end
+  let m = abs(@m.xrx.xcmp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrx.xcmp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if m < comp_worst
+    let comp_worst = m
+  end
+  let m = abs(@m.xrx.xcmp.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrx.xcmp.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+  if m < comp_worst
+    let comp_worst = m
+  end
 end
 
 let margin_mv = 1000*zero_worst
