@@ -59,6 +59,8 @@ while k < 1190
   end
   let k = k + 1
 end
+let last_miss_ns = 1e9*last_wrong
+echo "last_miss_ns = $&last_miss_ns"
 let settle_ns = 1e9*(last_wrong + 2.5n - 1u)
 if settle_ns < 0
   let settle_ns = 0
