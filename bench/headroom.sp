@@ -36,6 +36,10 @@ foreach level 0 1 -1
   op
   if $level = 0
     let ocm = (v(xrx.outp) + v(xrx.outn))/2
+    let gm1_ms = 1000*@m.xrx.xpa.xm1.msky130_fd_pr__nfet_01v8[gm]
+    let slice_ua = 1e6*abs(@m.xrx.xpa.xm7s.msky130_fd_pr__pfet_01v8[id])
+    echo "gm1_ms = $&gm1_ms"
+    echo "slice_ua = $&slice_ua"
   end
   if $level = 1
     let applied = 1000*(v(padp) - v(padn))

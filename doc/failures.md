@@ -17,3 +17,11 @@ With the common-mode part 2.5 times the CMFB diode and an undegenerated error pa
 ## Tail current 8 % above its mirror ratio
 
 The tail was drawn as four 10 um fingers from a 2 um unit, and carried 209 to 228 uA instead of 200 uA over the corners. The kit's narrow-width effect makes a 2 um device weaker per micron than a 10 um one. We drew the tail as twenty 2 um fingers, the unit's own width.
+
+## Comparator tail in triode at the slow corners
+
+With a regular-Vt input pair, the comparator's tail was 80 to 125 mV into triode at ss_cold and ss_hot (`headroom` bench, comp_margin_mv), because its gates sit at the preamplifier's output common mode, 0.85 to 0.95 V there. We moved the pair to low-Vt devices of the same size, which raised the margin to 3 mV or more at every corner.
+
+## Output common mode followed the input common mode
+
+With 5 kohm of degeneration in the CMFB error pair, the output common mode fell 50 to 120 mV below VCMREF at 1.35 V input common mode, because the tail current grows with its drain voltage and the loop's DC transconductance was only about 1/9 kohm. A longer tail (L = 2 um) to cut that growth raised the tail current 15 % above the loads' range and the stack collapsed again, so we kept L = 1 um. We removed the degeneration and added a lag network (1.2 kohm and 5 pF from VCMFB to VDD), which gives four times the DC gain with the same crossover. The output common mode now stays within 45 mV of VCMREF.
