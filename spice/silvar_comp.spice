@@ -15,10 +15,10 @@ xm2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cross-coupled loads at 2.2 times the diodes; the ratio sets the hysteresis,
+* cross-coupled loads at 2.1 times the diodes; the ratio sets the hysteresis,
 * which spans 18 to 40 mV at the pads over the corners and resistor crossings
-xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.35 ad=3.05 as=3.05 pd=21.58 ps=21.58
+xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.35 ad=3.05 as=3.05 pd=21.58 ps=21.58
 
 * output stage, same size as the diodes, so 200 uA in the side that conducts
 * The stage draws current only while OUT is low, so the supply current is
