@@ -10,14 +10,15 @@ xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 p
 xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VCASP: the load's Vds is set by 10 uA in rcp (about 0.2 V)
-xrcp VDD CP VSS sky130_fd_pr__res_high_po w=0.35 l=19
+* VCASP: the load's Vds is set by 10 uA in rcp (about 0.22 V), which keeps
+* the loads in saturation at ss_hot with low resistors
+xrcp VDD CP VSS sky130_fd_pr__res_high_po w=0.35 l=21
 xm5c VCASP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xscp VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCASN replica of the input device and cascode, driven from VCT
 * m1r sits at the input pair's density, so fr copies the pair's tail node;
-* rd then gives the pair's drain about 0.22 V above it
+* rd then gives the pair's drain about 0.24 V above it
 xspc VCASN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm3r VCASN VCASN DR VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xrd DR FR VSS sky130_fd_pr__res_high_po w=0.35 l=24
