@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 include tb/prbs.mk
 
-.PHONY: all typ check corners mc layout bathtub bist clean
+.PHONY: all typ check corners mc crossings layout bathtub bist clean
 
 all: tb
 
@@ -43,3 +43,11 @@ layout bathtub bist:
 
 clean:
 	rm -rf build
+
+# the resistor crossings, run by hand before the corners count as closed
+crossings:
+	@for corner in ss_hot_res_low ff_cold_res_high; do \
+		for bench in trip headroom delay; do \
+			$(SIGNOFF) sim signoff/hand/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done

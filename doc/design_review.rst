@@ -15,8 +15,8 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - DR-1
      - The comparator's cross-coupled devices were smaller than its diode loads, so the stage had no hysteresis and trip would read about 0 mV.
      - high
-     - Cross-coupled ratio 2.2.
-     - ``trip`` at tt: 26.4 mV at 1.05 V and 25.8 mV at 1.35 V. Closed. A sweep of silvar_comp on its own was not run.
+     - Cross-coupled ratio 2.1.
+     - ``trip`` at tt: 27.4 mV at 1.05 V and 26.5 mV at 1.35 V. Closed. A sweep of silvar_comp on its own was not run.
    * - DR-2
      - With OUT stuck low the checker seeded seven zeros, locked and counted no errors, and a slip after lock was never recovered.
      - high
@@ -25,13 +25,13 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - DR-3
      - Output swing at gain 4 and the comparator's pair at zero input left saturation at 1.62 V.
      - high
-     - Gain about 3.5, VCMREF in the middle of the window, low-Vt comparator loads; since built, VCMREF at 0.6 VDD and a low-Vt comparator pair.
-     - ``headroom``: comp_margin_mv is 3.0 mV or more at every corner (least at ss_hot, 1.35 V). signal_margin_mv at plus and minus 100 mV is -34.8 mV at ss_hot and -40.5 mV at ff_hot, both at 1.35 V, and 6.5 mV or more elsewhere. Open: a device of the stack is about 40 mV into triode at the peak of the swing at the hot corners.
+     - Gain about 3.5, VCMREF in the middle of the window, low-Vt comparator loads. As built: gain 2.8 at tt, VCMREF at 0.625 VDD, VCASN 0.24 V above the replica tail node, and a low-Vt comparator pair.
+     - ``headroom``: comp_margin_mv is 32.7 mV or more at every corner. signal_margin_mv at plus and minus 100 mV is -8.0 mV at ss_hot and -3.0 mV at ff_hot, both at 1.35 V, and 6.9 mV or more elsewhere. Open: at the hot corners the input device that takes most of the tail current, or its cascode, is up to 8 mV into triode at the peak of the swing.
    * - DR-4
      - 70 uA injected into one output overran the CMFB part of the loads.
      - high
      - Each test pin steers a load slice from one output to the other.
-     - ``testmode``: the output common mode moves 3.7 mV at most over the corners and 3.7 mV over 30 samples at tt. Closed.
+     - ``testmode``: the output common mode moves 4.9 mV at most over the corners and 5.1 mV over 30 samples at tt. Closed.
    * - DR-5
      - The checker's compare, count and carry did not fit 2.5 ns at the slow corners.
      - medium
@@ -41,22 +41,22 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The delay budget left no room for extraction or the cold slow corner.
      - high
      - 0.9 ns at tt, at most 1.2 ns on the schematic at both slow corners.
-     - ``delay``: 0.85 ns rising and 0.90 ns falling at tt; 0.85 and 0.94 ns at ss_cold; 1.02 and 1.09 ns at ss_hot; 0.93 and 0.95 ns at ff_hot. Closed on the schematic; the extracted figures wait for the drawn core.
+     - ``delay``: 0.83 ns rising and 0.88 ns falling at tt; 0.83 and 0.92 ns at ss_cold; 0.99 and 1.06 ns at ss_hot; 0.90 and 0.92 ns at ff_hot (worst of the two common modes). Closed on the schematic; the extracted figures wait for the drawn core.
    * - DR-7
      - The CI time budget was not built from runs.
      - medium
      - Budget as runs times simulation time.
-     - The whole ``signoff run`` took 4 min 29 s of wall time and 33.6 CPU minutes on 8 cores. Closed.
+     - The whole ``signoff run`` took 4 min 24 s of wall time and 32.5 CPU minutes on 8 cores. Closed.
    * - DR-8
      - Hysteresis reached 45 mV at a resistor crossing, and the bottom of the stack had no corner.
      - medium
      - Target 25 mV, ff_hot added to the corners, crossings run by hand.
-     - ``signoff sim`` of ``trip`` with two hand-made corners: 38.6 and 40.1 mV at ss, 85 C, low resistors; 18.3 and 17.7 mV at ff, -20 C, high resistors (1.05 and 1.35 V). ``headroom`` at ff_hot: 32.6 mV. Closed for trip; prbs, dcd and testmode were not run at the crossings.
+     - ``make crossings`` (``signoff sim`` of two corners written for the purpose: ss at 1.62 V and 85 C with low resistors, ff at 1.98 V and -20 C with high resistors), at 1.05 and 1.35 V. Hysteresis 39.8 and 40.1 mV at the slow crossing, 18.9 and 18.4 mV at the fast one. Headroom margin 13.0 and 10.6 mV, and 136.2 and 133.9 mV. Falling delay 1.08 and 1.10 ns, and 0.75 ns. ``headroom`` at ff_hot in the whole run: 58.9 mV. Closed for trip, headroom and delay; prbs, dcd and testmode were not run at the crossings.
    * - DR-9
      - The offset budget left out voff mismatch.
      - medium
      - Pair L 0.5 um and WL 20 um2, loads WL 20 um2 or more.
-     - ``trip`` with 30 samples at tt: 2.41 mV at 1.05 V and 2.37 mV at 1.35 V. Open at ss_hot, which the whole run does not sample.
+     - ``trip`` with 30 samples at tt: 2.33 mV at 1.05 V and 2.31 mV at 1.35 V. Open at ss_hot, which the whole run does not sample.
    * - DR-10
      - Two 50 ohm halves gave 86 ohm at ff_cold.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - Nothing measured the test current: a slice mirror twice too large passed both forced states and still let a 90 mV offset through the tester.
      - high
      - ``testshift`` measures the trip midpoint's shift from each test pin, held to 40 to 80 mV at every corner.
-     - ``testshift``: 62.1 mV for each pin at tt, 52.7 to 71.5 mV over the corners. Closed.
+     - ``testshift``: 60.9 mV for each pin at tt, 51.9 to 68.1 mV over the corners. Closed.
    * - R2-2
      - Ending the pattern made the checker count about 8 errors and drop lock before the host could read it.
      - high

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic, run with `signoff sim` at the corner named.
+Each note gives what failed, the cause and the fix. Figures are from the schematic as it stood at the time, run with `signoff sim` at the corner named.
 
 ## Preamplifier output collapsed to 0.32 V
 
@@ -25,3 +25,7 @@ With a regular-Vt input pair, the comparator's tail was 80 to 125 mV into triode
 ## Output common mode followed the input common mode
 
 With 5 kohm of degeneration in the CMFB error pair, the output common mode fell 50 to 120 mV below VCMREF at 1.35 V input common mode, because the tail current grows with its drain voltage and the loop's DC transconductance was only about 1/9 kohm. A longer tail (L = 2 um) to cut that growth raised the tail current 15 % above the loads' range and the stack collapsed again, so we kept L = 1 um. We removed the degeneration and added a lag network (1.2 kohm and 5 pF from VCMFB to VDD), which gives four times the DC gain with the same crossover. The output common mode now stays within 45 mV of VCMREF.
+
+## Loads in triode at the slow hot resistor crossing
+
+To widen the output window we cut the load cascode bias resistor from 23 to 19 um (0.2 V across the loads). The whole run still passed, but `make crossings` gave a headroom margin of -2.7 mV at ss, 85 C with low resistors, because 10 uA in the smaller resistor left the loads too little drain voltage. At 21 um the margin there is 10.6 mV at 1.35 V, and the margins at the five corners went up as well, to 53 mV or more.
