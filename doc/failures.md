@@ -24,7 +24,7 @@ With a regular-Vt input pair, the comparator's tail was 80 to 125 mV into triode
 
 ## Output common mode followed the input common mode
 
-With 5 kohm of degeneration in the CMFB error pair, the output common mode fell 50 to 120 mV below VCMREF at 1.35 V input common mode, because the tail current grows with its drain voltage and the loop's DC transconductance was only about 1/9 kohm. A longer tail (L = 2 um) to cut that growth raised the tail current 15 % above the loads' range and the stack collapsed again, so we kept L = 1 um. We removed the degeneration and added a lag network (1.2 kohm and 5 pF from VCMFB to VDD), which gives four times the DC gain with the same crossover. The output common mode now stays within 45 mV of VCMREF.
+With 5 kohm of degeneration in the CMFB error pair, the output common mode fell 50 to 120 mV below VCMREF at 1.35 V input common mode, because the tail current grows with its drain voltage and the loop's DC transconductance was only about 1/9 kohm. A longer tail (L = 2 um) to cut that growth raised the tail current 15 % above the loads' range and the stack collapsed again, so we kept L = 1 um. We removed the degeneration and added a lag network (1.2 kohm and 5 pF from VCMFB to VDD), which gives four times the DC gain with the same crossover. With that change the output common mode stayed within 45 mV of VCMREF.
 
 ## Loads in triode at the slow hot resistor crossing
 
