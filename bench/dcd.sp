@@ -46,6 +46,10 @@ let high = ((f1 - r1) + (f2 - r2) + (f3 - r3) + (f4 - r4))/4
 let low = period - high
 let dcd_ps = 1e12*abs(high - low)
 let period_ns = 1e9*period
+let vpad = abs(v(padp) - v(padn))
+meas tran vdiff_max max vpad from = 30n to = 50n
+let vdiff_mv = 1000*vdiff_max
+echo "vdiff_mv = $&vdiff_mv"
 echo "period_ns = $&period_ns"
 echo "dcd_ps = $&dcd_ps"
 .endc

@@ -29,7 +29,7 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save out
+save out padp padn
 tran 20p 3u
 
 * sample each bit 2.15 ns after it starts; the output follows from the bit
@@ -65,6 +65,10 @@ let settle_ns = 1e9*(last_wrong + 2.5n - 1u)
 if settle_ns < 0
   let settle_ns = 0
 end
+let vpad = abs(v(padp) - v(padn))
+meas tran vdiff_max max vpad from = 2u to = 3u
+let vdiff_mv = 1000*vdiff_max
+echo "vdiff_mv = $&vdiff_mv"
 echo "settle_ns = $&settle_ns"
 .endc
 .end
