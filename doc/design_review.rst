@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The offset budget left out voff mismatch.
      - medium
      - Pair L 0.5 um and WL 20 um2, loads WL 20 um2 or more.
-     - ``trip`` with 30 samples at tt: 2.33 mV at 1.05 V and 2.31 mV at 1.35 V. Open at ss_hot, which the whole run does not sample.
+     - ``trip`` with 30 samples at tt in the whole run: 2.33 mV at 1.05 V and 2.31 mV at 1.35 V. At ss_hot, which the whole run does not sample, ``signoff sim signoff/silvar.toml trip --corner ss_hot --samples 30``: 2.31 and 2.35 mV. Closed on the schematic.
    * - DR-10
      - Two 50 ohm halves gave 86 ohm at ff_cold.
      - medium
