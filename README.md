@@ -60,7 +60,7 @@ make typ     # the whole receiver at tt receiving PRBS7, both common modes: erro
 make check   # builds the checker bench from source and runs signoff run on every configuration in signoff/
 ```
 
-`make corners` runs every bench at every corner and `make mc` the mismatch benches, outside the whole run. `make layout`, `make bathtub` and `make bist` are not built yet and stop with a message.
+`make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` the resistor crossings that no corner holds, all outside the whole run. `make layout`, `make bathtub` and `make bist` are not built yet and stop with a message.
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`) and Icarus Verilog. `.ci/run` checks for them and fails if any is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present the run ends in SIGNOFF OPEN, with every open item on the pending list.
 
