@@ -8,13 +8,8 @@ vdd vdd 0 {vdd}
 * 1010 at 400 Mb/s: a 200 MHz square wave with 100 ps edges
 vclk pat 0 pulse(-1 1 2n 100p 100p 2.4n 5n)
 
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
-bsp sp 0 v = {vcm} + 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(pat)
-bsn sn 0 v = {vcm} - 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(pat)
-rsp sp padp 50
-rsn sn padn 50
+xsrc pat padp padn lvds_source vcm={vcm} vd={vd}
+.include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
 
 iref vdd iref dc 10u

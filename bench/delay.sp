@@ -8,13 +8,8 @@ vdd vdd 0 {vdd}
 * -1 for 40 ns, +1 for 40 ns, then -1, with 100 ps edges at the source
 vstep step 0 pwl(0 -1 40n -1 40.1n 1 80n 1 80.1n -1)
 
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
-bsp sp 0 v = {vcm} + 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(step)
-bsn sn 0 v = {vcm} - 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(step)
-rsp sp padp 50
-rsn sn padn 50
+xsrc step padp padn lvds_source vcm={vcm} vd={vd}
+.include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
 
 iref vdd iref dc 10u

@@ -3,15 +3,10 @@ silvar headroom: stack margins at the operating point
 .param vcm=1.2
 .param vd=0.1
 
-* pad drive through 50 ohm, scaled so the pads see vd at this corner's termination
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
+* pad drive, stepped by vsig to zero and plus and minus vd
 vsig step 0 dc 0
-bsp sp 0 v = {vcm} + 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(step)
-bsn sn 0 v = {vcm} - 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(step)
-rsp sp padp 50
-rsn sn padn 50
+xsrc step padp padn lvds_source vcm={vcm} vd={vd}
+.include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
 
 vdd vdd 0 {vdd}

@@ -18,73 +18,5 @@ vddc vddc 0 {vdd}
 vtxclk txclk 0 pulse(0 {vdd} 1n 100p 100p {ui/2-100p} {ui})
 vrxclk rxclk 0 pulse(0 {vdd} {1n+tsample} 100p 100p {ui/2-100p} {ui})
 
-* source, checker and run monitor
-abridge [txclk rxclk rxq] [txclk_d rxclk_d rxq_d] to_digital
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-abench [txclk_d rxclk_d rxq_d] [txbit_d lock_d done_d ok_d e7 e6 e5 e4 e3 e2 e1 e0 l7 l6 l5 l4 l3 l2 l1 l0 t8 t7 t6 t5 t4 t3 t2 t1 t0] prbs
-.model prbs d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/prbs_bench.vvp"]
-+ lib_args=["/usr/local/lib/ngspice/libvvp.so"] delay=10p
-adrive [txbit_d] [bit] line_driver
-.model line_driver dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
-
-* pad drive through 50 ohm with 100 ps edges, scaled by a replica of the
-* termination so that the pads see vd at this corner
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
-bsp sp 0 v = {vcm} + 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*((1-{stuck})*(2*v(bit)-1) - {stuck})
-bsn sn 0 v = {vcm} - 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*((1-{stuck})*(2*v(bit)-1) - {stuck})
-rsp sp padp 50
-rsn sn padn 50
-cct vct 0 10p
-
-* receiver; IREF is fed from the receiver's own supply
-iref vdd iref dc 10u
-vtp testp 0 dc 0
-vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
-.include $ROOT/spice/silvar_rx.spice
-
-* the checker's first flip-flop, on its own supply, plus its wire
-cwire out 0 5f
-xsample rxclk out 0 0 vddc vddc rxq sky130_fd_sc_hd__dfxtp_1
-
-* digital results as voltages
-aread [lock_d done_d ok_d e7 e6 e5 e4 e3 e2 e1 e0 l7 l6 l5 l4 l3 l2 l1 l0 t8 t7 t6 t5 t4 t3 t2 t1 t0] [vlock vdone vok ve7 ve6 ve5 ve4 ve3 ve2 ve1 ve0 vl7 vl6 vl5 vl4 vl3 vl2 vl1 vl0 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0] readout
-.model readout dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p
-
-.control
-set num_threads=1
-save vdone vok ve7 ve6 ve5 ve4 ve3 ve2 ve1 ve0 vl7 vl6 vl5 vl4 vl3 vl2 vl1 vl0 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 i(vdd) padp padn
-tran 10p $&tstop
-
-let last = length(time) - 1
-let count = floor(128*v(ve7) + 64*v(ve6) + 32*v(ve5) + 16*v(ve4) + 8*v(ve3) + 4*v(ve2) + 2*v(ve1) + v(ve0) + 0.5)
-let lead = floor(128*v(vl7) + 64*v(vl6) + 32*v(vl5) + 16*v(vl4) + 8*v(vl3) + 4*v(vl2) + 2*v(vl1) + v(vl0) + 0.5)
-let toggles = floor(256*v(vt8) + 128*v(vt7) + 64*v(vt6) + 32*v(vt5) + 16*v(vt4) + 8*v(vt3) + 4*v(vt2) + 2*v(vt1) + v(vt0) + 0.5)
-let finished = floor(v(vdone)[last] + 0.5)
-if finished < 1
-  echo "prbs: the run ended before the monitor raised hold"
-  quit 1
-end
-
-* a lead-in error after lock counts twice, in the counter and in the direct compare
-let errors = count[last] + lead[last]
-let locked = floor(v(vok)[last] + 0.5)
-let transitions = toggles[last]
-echo "errors = $&errors"
-echo "locked = $&locked"
-echo "transitions = $&transitions"
-
-* supply current over the counted window, and the pad differential at a settled bit
-let t_start = 1n + tsample + (4 + 48)*ui
-let t_end = 1n + tsample + (4 + 48 + 254)*ui
-meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_end
-let idd_ma = -1000*idd_avg
-echo "idd_ma = $&idd_ma"
-let vpad = abs(v(padp) - v(padn))
-meas tran vdiff_max max vpad from=$&t_start to=$&t_end
-let vdiff_mv = 1000*vdiff_max
-echo "vdiff_mv = $&vdiff_mv"
-.endc
+.include $ROOT/bench/prbs_run.inc
 .end

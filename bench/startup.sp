@@ -10,13 +10,8 @@ iref vdd iref pwl(0 0 1u 10u)
 
 * 1010 at 400 Mb/s from the start: bit k is +1 for even k, from 2 ns
 vpat pat 0 pulse(-1 1 2n 100p 100p 2.4n 5n)
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
-bsp sp 0 v = {vcm} + 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(pat)
-bsn sn 0 v = {vcm} - 0.5*{vd}*(1 + 100/(1000*(v(rp)-v(rn))))*v(pat)
-rsp sp padp 50
-rsn sn padn 50
+xsrc pat padp padn lvds_source vcm={vcm} vd={vd}
+.include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
 
 vtp testp 0 dc 0
@@ -38,7 +33,12 @@ let last_wrong = 0
 let k = 0
 while k < 1190
   let ts = 2n + 2.5n*k + 2.15n
+  let sample = -1
   meas tran sample find v(out) at = $&ts
+  if sample < -0.5
+    echo "startup: no output sample at $&ts"
+    quit 1
+  end
   let even = 1 - (k - 2*floor(k/2))
   let wrong = 0
   if even > 0.5
@@ -58,6 +58,10 @@ while k < 1190
     end
   end
   let k = k + 1
+end
+if last_wrong = 0
+  echo "startup: the output never missed a bit, so the ramp was not seen"
+  quit 1
 end
 let last_miss_ns = 1e9*last_wrong
 echo "last_miss_ns = $&last_miss_ns"

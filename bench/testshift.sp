@@ -11,13 +11,8 @@ vramp ramp 0 pwl(0 -1 50n -1 1.25u 1 2.45u -1 2.5u -1 3.7u 1 4.9u -1 4.95u -1 6.
 vtp testp 0 pwl(0 0 2.46u 0 2.47u {vdd} 4.92u {vdd} 4.93u 0)
 vtn testn 0 pwl(0 0 4.92u 0 4.93u {vdd})
 
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
-bsp sp 0 v = {vcm} + 0.5*{vpeak}*(1 + 100/(1000*(v(rp)-v(rn))))*v(ramp)
-bsn sn 0 v = {vcm} - 0.5*{vpeak}*(1 + 100/(1000*(v(rp)-v(rn))))*v(ramp)
-rsp sp padp 50
-rsn sn padn 50
+xsrc ramp padp padn lvds_source vcm={vcm} vd={vpeak}
+.include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
 
 iref vdd iref dc 10u

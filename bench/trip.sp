@@ -11,13 +11,8 @@ vdd vdd 0 {vdd}
 vramp ramp 0 pwl(0 -1 100n -1 {100n+tramp} 1 {100n+2*tramp} -1)
 
 * pad drive through 50 ohm, scaled by a replica of the termination
-xrep rp rn rct 0 silvar_term
-irep rn rp dc 1m
-vrct rct 0 dc 1.2
-bsp sp 0 v = {vcm} + 0.5*{vpeak}*(1 + 100/(1000*(v(rp)-v(rn))))*v(ramp)
-bsn sn 0 v = {vcm} - 0.5*{vpeak}*(1 + 100/(1000*(v(rp)-v(rn))))*v(ramp)
-rsp sp padp 50
-rsn sn padn 50
+xsrc ramp padp padn lvds_source vcm={vcm} vd={vpeak}
+.include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
 
 iref vdd iref dc 10u

@@ -80,5 +80,5 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - R2-3
      - The PRBS rows could pass with errors while the checker was still acquiring, or with a late lock.
      - high
-     - A lead-in of 48 bits, then 254 counted bits; hold after the last counted error; locked = 1 only when lock came by bit 40 and held through all 254; lead-in bits compared directly and added to the errors.
+     - A lead-in of 48 bits, then 254 counted bits; hold after the last counted error; locked = 1 only when lock came by bit 40 and held through all 254; lead-in bits compared directly and added to the errors; when lock was late or dropped, all 254 counted bits count as errors.
      - ``prbs`` at every corner and both common modes: errors = 0, locked = 1. Closed.

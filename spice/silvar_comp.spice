@@ -5,9 +5,8 @@
 * tail, 20 units of the IREF diode: 200 uA, in fingers of the unit's width
 xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.38 pd=50.9 ps=53.8
 
-* input pair, 5 um2 for about 4.5 mV offset sigma; low Vt keeps the tail in
-* saturation with the preamplifier's output common mode at 0.6 VDD, down to
-* 0.85 V at ss_cold
+* input pair, 5 um2 for offset; low Vt keeps the tail in saturation with the
+* preamplifier's output common mode near 0.96 V at ss_cold
 xm1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -20,9 +19,9 @@ xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.5
 xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.35 ad=3.05 as=3.05 pd=21.58 ps=21.58
 xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.35 ad=3.05 as=3.05 pd=21.58 ps=21.58
 
-* output stage, same size as the diodes, so 200 uA in the side that conducts
-* The stage draws current only while OUT is low, so the supply current is
-* about 215 uA with OUT high and 420 uA with OUT low.
+* output stage, same size as the diodes
+* The stage draws current only while OUT is low, so the supply current
+* depends on the data.
 xm8 MIR DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm9 OUT DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * NMOS mirror, short for a small MIR node

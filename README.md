@@ -36,7 +36,7 @@ All figures are from one whole `signoff run signoff/silvar.toml` on the schemati
 | Start-up, settling after the supply ramp | 1000 ns | 0 ns | 0 ns | met |
 | Model delay against transistors | 15 % | | | pending: no model yet |
 | Checker bench, reset test, setup and hold slack, routing | 0 | | | pending: not built yet |
-| Input noise (stretch, estimate from .noise) | 0.5 mV | 0.34 mV | 0.43 mV (ff_hot) | met |
+| Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.34 mV | 0.43 mV (ff_hot) | met |
 | PRBS7 errors and lock at 800 Mb/s (stretch) | 0, 1 | 0, 1 | (tt only) | met |
 
 The project adds five rows of its own, judged in the same run:

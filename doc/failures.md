@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic as it stood at the time, run with `signoff sim` at the corner named.
+Each note gives what failed, the cause and the fix. Figures are from the schematic as it stood at the time, run with `signoff sim` at the corner named. Where no bench is named, the run was an operating-point deck of the termination, bias, preamplifier and CMFB alone, which was not kept.
 
 ## Preamplifier output collapsed to 0.32 V
 
@@ -29,3 +29,11 @@ With 5 kohm of degeneration in the CMFB error pair, the output common mode fell 
 ## Loads in triode at the slow hot resistor crossing
 
 To widen the output window we cut the load cascode bias resistor from 23 to 19 um (0.2 V across the loads). The whole run still passed, but `make crossings` gave a headroom margin of -2.7 mV at ss, 85 C with low resistors, because 10 uA in the smaller resistor left the loads too little drain voltage. At 21 um the margin there is 10.6 mV at 1.35 V, and the margins at the five corners went up as well, to 53 mV or more.
+
+## Hysteresis near its upper limit at the slow hot crossing
+
+With the comparator's cross-coupled ratio at 2.6 the hysteresis was 34 to 35 mV at tt (`trip` bench), and at ss, 85 C with low resistors it reached 43.7 mV against the 45 mV limit (`make crossings`). Low resistors lower the preamplifier's gain there, and the comparator's own hysteresis is referred to the input through that gain. We cut the ratio to 2.2 and then, with the gain lowered to 2.8, to 2.1. The hysteresis now spans 17.8 to 29.6 mV over the corners and 18.4 to 40.1 mV at the crossings.
+
+## Stack out of saturation at the peak of the swing
+
+With gain 3.2 and VCMREF at 0.6 VDD, the `headroom` bench gave signal_margin_mv of -35 mV at ss_hot and -41 mV at ff_hot at 1.35 V common mode: at plus and minus 100 mV the input device that takes most of the tail current, and the cascode above it, left saturation. The output window at 1.62 V is too narrow for the plan's swing. We raised VCMREF to 0.625 VDD, raised VCASN by about 45 mV through the replica's resistor, and lowered the divider to 2.1 kohm (gain 2.8 at tt). The margins rose to -8.0 and -3.0 mV, and the finding stays open in the review table.
