@@ -3,7 +3,9 @@
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop startup noise term
+BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop startup noise term comp
+CROSSINGS := ss_hot_res_low ff_cold_res_high
+CROSSING_BENCHES := prbs trip delay dcd testmode testshift headroom cmfb_loop startup noise comp
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 include tb/prbs.mk
@@ -44,10 +46,10 @@ layout bathtub bist:
 clean:
 	rm -rf build
 
-# the resistor crossings, run by hand before the corners count as closed
-crossings:
-	@for corner in ss_hot_res_low ff_cold_res_high; do \
-		for bench in trip headroom delay; do \
-			$(SIGNOFF) sim signoff/hand/crossings.toml $$bench --corner $$corner || exit 1; \
+# every bench of a block at the resistor crossings that no corner holds
+crossings: tb
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim signoff/hand/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done

@@ -21,6 +21,9 @@ xcm outp outn vcmref amp vbn vdd 0 silvar_cmfb
 xcmp outp outn dec vbn vdd 0 silvar_comp
 xbuf dec out vdd 0 silvar_buf
 cwcm amp 0 15f
+cwp outp 0 10f
+cwn outn 0 10f
+cwo dec 0 10f
 
 vsense_amp amp inj_a dc 0
 vinj inj_a inj_b dc 0 ac 0

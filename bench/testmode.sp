@@ -3,9 +3,9 @@ silvar testmode: pads shorted at 1.2 V, TESTN, TESTP, TESTN
 .csparam vdd={vdd}
 
 vdd vdd 0 {vdd}
-* normal until 100 ns, TESTN to 220 ns, TESTP to 340 ns, TESTN to 460 ns
-vtn testn 0 pwl(0 0 100n 0 100.1n {vdd} 220n {vdd} 220.1n 0 340n 0 340.1n {vdd})
-vtp testp 0 pwl(0 0 220n 0 220.1n {vdd} 340n {vdd} 340.1n 0)
+* normal until 60 ns, TESTN to 120 ns, TESTP to 180 ns, TESTN to 240 ns
+vtn testn 0 pwl(0 0 60n 0 60.1n {vdd} 120n {vdd} 120.1n 0 180n 0 180.1n {vdd})
+vtp testp 0 pwl(0 0 120n 0 120.1n {vdd} 180n {vdd} 180.1n 0)
 
 * both pads through 50 ohm to one 1.2 V source
 vshort short 0 dc 1.2
@@ -23,14 +23,14 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save out xrx.outp xrx.outn
-tran 10p 460n
+tran 50p 240n
 let ocm = (v(xrx.outp) + v(xrx.outn))/2
-meas tran ocm_normal find ocm at = 95n
-meas tran ocm_testn find ocm at = 215n
-meas tran ocm_testp find ocm at = 335n
-meas tran out_testn find v(out) at = 215n
-meas tran out_testp find v(out) at = 335n
-meas tran out_testn_again find v(out) at = 455n
+meas tran ocm_normal find ocm at = 55n
+meas tran ocm_testn find ocm at = 115n
+meas tran ocm_testp find ocm at = 175n
+meas tran out_testn find v(out) at = 115n
+meas tran out_testp find v(out) at = 175n
+meas tran out_testn_again find v(out) at = 235n
 
 * a state counts only when the output was at the other level just before
 let high = 0.9*vdd

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second reading of the plan and the specification added three cases (R2-1 to R2-3). Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic; a finding whose run belongs to a later part is marked open.
+The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, and the review of the first complete receiver added RV-1 to RV-5. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic; a finding whose run belongs to a later part is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +15,23 @@ The plan was reviewed before any circuit was designed, and a second reading of t
    * - DR-1
      - The comparator's cross-coupled devices were smaller than its diode loads, so the stage had no hysteresis and trip would read about 0 mV.
      - high
-     - Cross-coupled ratio 2.1.
-     - ``trip`` at tt: 27.4 mV at 1.05 V and 26.5 mV at 1.35 V. Closed. A sweep of silvar_comp on its own was not run.
+     - Cross-coupled ratio above 1; as built 1.62 with 630 ohm of degeneration between split tails (RV-1).
+     - ``trip`` at tt: 29.9 mV at 1.05 V and 28.9 mV at 1.35 V. ``comp``, the comparator alone swept about VCMREF, gives its own hysteresis: 68.4 mV at tt, 39.3 to 75.5 mV over the corners (``signoff sim`` at each corner). Closed.
    * - DR-2
      - With OUT stuck low the checker seeded seven zeros, locked and counted no errors, and a slip after lock was never recovered.
      - high
      - Never seed from seven zeros; drop lock and seed again after 8 errors in 32 bits; prbs prints transitions and requires lock by bit 40.
-     - ``signoff sim signoff/silvar.toml prbs --corner tt --at vcm=1.2 --at stuck=1`` (pads held at -100 mV): locked = 0, transitions = 0. Closed at tt. The checker bench cases (constant lines, slip, saturation) are open, because that bench is not built yet.
+     - ``signoff sim signoff/silvar.toml prbs --corner tt --at vcm=1.2 --at stuck=1`` (pads held at -100 mV): locked = 0, transitions = 0, errors = 274. Closed at tt. The checker bench cases (constant lines, slip, saturation) are open, because that bench is not built yet.
    * - DR-3
      - Output swing at gain 4 and the comparator's pair at zero input left saturation at 1.62 V.
      - high
-     - Gain about 3.5, VCMREF in the middle of the window, low-Vt comparator loads. As built: gain 2.8 at tt, VCMREF at 0.625 VDD, VCASN 0.24 V above the replica tail node, and a low-Vt comparator pair.
-     - ``headroom``: comp_margin_mv is 32.7 mV or more at every corner. signal_margin_mv at plus and minus 100 mV is -8.0 mV at ss_hot and -3.0 mV at ff_hot, both at 1.35 V, and 6.9 mV or more elsewhere. Open: at the hot corners the input device that takes most of the tail current, or its cascode, is up to 8 mV into triode at the peak of the swing.
+     - Gain 2.50 at tt, VCMREF at 0.625 VDD, 48 um NMOS cascodes, the replica's drop at 0.27 V, low-Vt comparator pair (RV-2).
+     - ``headroom``: signal_margin_mv at plus and minus 100 mV is 6.9 mV or more at every corner (ss_hot, 1.35 V) and at both resistor crossings; comp_margin_mv is 18.9 mV or more at every corner and 22.0 mV or more at the crossings. Closed on the schematic.
    * - DR-4
      - 70 uA injected into one output overran the CMFB part of the loads.
      - high
      - Each test pin steers a load slice from one output to the other.
-     - ``testmode``: the output common mode moves 4.9 mV at most over the corners and 5.1 mV over 30 samples at tt. Closed.
+     - ``testmode``: the output common mode moves 4.2 mV at most over the corners and 4.3 mV over 30 samples at tt. Both states are forced in all 150 samples of the five corners. Closed.
    * - DR-5
      - The checker's compare, count and carry did not fit 2.5 ns at the slow corners.
      - medium
@@ -41,22 +41,22 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The delay budget left no room for extraction or the cold slow corner.
      - high
      - 0.9 ns at tt, at most 1.2 ns on the schematic at both slow corners.
-     - ``delay``: 0.83 ns rising and 0.88 ns falling at tt; 0.83 and 0.92 ns at ss_cold; 0.99 and 1.06 ns at ss_hot; 0.90 and 0.92 ns at ff_hot (worst of the two common modes). Closed on the schematic; the extracted figures wait for the drawn core.
+     - ``delay``, worst of the two common modes and edges: 1.01 ns at tt, 1.00 ns at ss_cold, 1.200 ns at ss_hot, 1.10 ns at ff_hot, and 1.27 ns at the slow hot resistor crossing. ss_hot sits at the edge of the 1.2 ns budget, because the lower gain of RV-2 and the longer comparator loads of RV-1 cost about 60 and 80 ps there. Closed on the schematic; the extracted figures wait for the drawn core.
    * - DR-7
      - The CI time budget was not built from runs.
      - medium
      - Budget as runs times simulation time.
-     - The whole ``signoff run`` took 4 min 24 s of wall time and 32.5 CPU minutes on 8 cores. Closed.
+     - See DR-15. Closed.
    * - DR-8
      - Hysteresis reached 45 mV at a resistor crossing, and the bottom of the stack had no corner.
      - medium
      - Target 25 mV, ff_hot added to the corners, crossings run by hand.
-     - ``make crossings`` (``signoff sim`` of two corners written for the purpose: ss at 1.62 V and 85 C with low resistors, ff at 1.98 V and -20 C with high resistors), at 1.05 and 1.35 V. Hysteresis 39.8 and 40.1 mV at the slow crossing, 18.9 and 18.4 mV at the fast one. Headroom margin 13.0 and 10.6 mV, and 136.2 and 133.9 mV. Falling delay 1.08 and 1.10 ns, and 0.75 ns. ``headroom`` at ff_hot in the whole run: 58.9 mV. Closed for trip, headroom and delay; prbs, dcd and testmode were not run at the crossings.
+     - ``make crossings`` runs prbs, trip, delay, dcd, testmode, testshift, headroom, cmfb_loop, startup, noise and comp at ss, 1.62 V, 85 C with low resistors and at ff, 1.98 V, -20 C with high resistors. Every figure meets its row there (hysteresis 38.4 to 39.1 mV and 22.1 to 22.9 mV, PRBS7 0 errors and locked, worst delay 1.27 ns); the README lists them. ``headroom`` at ff_hot runs in CI. Closed.
    * - DR-9
      - The offset budget left out voff mismatch.
      - medium
      - Pair L 0.5 um and WL 20 um2, loads WL 20 um2 or more.
-     - ``trip`` with 30 samples at tt in the whole run: 2.33 mV at 1.05 V and 2.31 mV at 1.35 V. At ss_hot, which the whole run does not sample, ``signoff sim signoff/silvar.toml trip --corner ss_hot --samples 30``: 2.31 and 2.35 mV. Closed on the schematic.
+     - ``trip`` with 30 samples: 2.23 mV at tt, and in the own row offset_sigma_corners 2.03 to 2.55 mV at ss_cold, ss_hot, ff_cold and ff_hot, both common modes. Closed on the schematic.
    * - DR-10
      - Two 50 ohm halves gave 86 ohm at ff_cold.
      - medium
@@ -67,11 +67,36 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - medium
      - Order TESTN, TESTP, TESTN, and credit a state only after the other level.
      - The order and the rule are in ``testmode``. The planted fault that holds TESTP's switch off is not built yet. Open.
+   * - DR-12
+     - Once a cell is drawn, signoff simulates its extraction, so a fault that patches the schematic alone is no longer seen.
+     - high
+     - Each circuit fault will patch the schematic and the layout script together, with a build that remakes the GDS.
+     - Both circuit faults patch the schematic today, while nothing is drawn, and are caught (see RV-faults below). Open until the core is drawn.
+   * - DR-13
+     - Corners, repairs and layout did not fit one piece of work, and a size moved after drawing forces a redraw.
+     - medium
+     - Close the corners and mismatch on the schematic first, then draw the core.
+     - The repairs RV-1 to RV-5 landed with no layout script in the project. Closed.
+   * - DR-14
+     - Mismatch rows left corners and the schematic view unjudged.
+     - high
+     - Locked test-mode rows at all five corners; own offset and hysteresis rows at the other four; signoff/schematic.toml for the schematic's offset once the core is drawn.
+     - Whole run: both forced states in all 150 samples; offset sigma 2.03 to 2.55 mV and hysteresis 20.0 to 34.0 mV in every sample at ss_cold, ss_hot, ff_cold and ff_hot; each test pin's shift 53.7 to 69.5 mV in 30 samples at tt. signoff/schematic.toml waits for the drawn core. Open for that part.
+   * - DR-15
+     - The CI time had no budget for extracted runs.
+     - medium
+     - Hold CI to 30 minutes on 8 cores, record each configuration's wall time, and shorten a bench that overruns.
+     - DR15_TEXT
+   * - DR-16
+     - Wire estimates between blocks sat inside the cells to be drawn.
+     - medium
+     - cwp, cwn (OUTP, OUTN) and cwo (the comparator's output) moved into silvar_rx; only cwm goes when the comparator is drawn.
+     - Moved; the whole run above includes them in silvar_rx. delay and dcd on the extracted core wait for the drawing. Open.
    * - R2-1
      - Nothing measured the test current: a slice mirror twice too large passed both forced states and still let a 90 mV offset through the tester.
      - high
      - ``testshift`` measures the trip midpoint's shift from each test pin, held to 40 to 80 mV at every corner.
-     - ``testshift``: 60.9 mV for each pin at tt, 51.9 to 68.1 mV over the corners. Closed.
+     - ``testshift``: 60.9 and 61.0 mV at tt, 52.0 to 67.5 mV over the corners, 53.7 to 69.5 mV over 30 samples at tt. Closed.
    * - R2-2
      - Ending the pattern made the checker count about 8 errors and drop lock before the host could read it.
      - high
@@ -81,4 +106,34 @@ The plan was reviewed before any circuit was designed, and a second reading of t
      - The PRBS rows could pass with errors while the checker was still acquiring, or with a late lock.
      - high
      - A lead-in of 48 bits, then 254 counted bits; hold after the last counted error; locked = 1 only when lock came by bit 40 and held through all 254; lead-in bits compared directly and added to the errors; when lock was late or dropped, all 254 counted bits count as errors.
-     - ``prbs`` at every corner and both common modes: errors = 0, locked = 1. Closed.
+     - ``prbs`` at every corner, both common modes, and at both resistor crossings: errors = 0, locked = 1. Closed.
+   * - RV-1
+     - Hysteresis 17.8 mV at ff_hot, 2.8 mV above the floor, and 16.8 to 19.4 mV over 30 samples there, while the slow hot crossing reached 40.1 mV.
+     - high
+     - Loads 0.47 um long, so the off cross-coupled device no longer starts the regeneration early at ff and 85 C; 630 ohm of poly between split tails, so part of the comparator's own hysteresis follows the gain; ratio 1.62.
+     - ``trip``: 21.3 mV at ff_hot and 31.5 mV at ss_hot; 20.0 to 23.4 mV over 30 samples at ff_hot; 22.1 to 39.1 mV at the crossings. Closed on the schematic.
+   * - RV-2
+     - signal_margin_mv -8.0 mV at ss_hot and -3.0 mV at ff_hot at 1.35 V, and -17.1 mV at the slow hot crossing.
+     - high
+     - Cascodes 16 to 48 um, replica drop 0.24 to 0.27 V, load cascode bias resistor 21 to 22 um, divider 7 to 6 um (gain 2.84 to 2.50 at tt).
+     - ``headroom``: 6.9 mV at ss_hot, 19.2 mV at ff_hot and 6.9 mV at the slow hot crossing, all at 1.35 V. Closed on the schematic.
+   * - RV-3
+     - Duty-cycle distortion 166 ps at ss_cold: the falling edge lost 46 ps in the comparator's mirror and 44 ps in the buffer's first inverter.
+     - medium
+     - Output stage doubled, mirror gain 1.17, first buffer inverter 1.5 and 3 um.
+     - ``dcd``: 54 ps at ss_cold, the worst corner, 17 ps at tt, 55 ps at the slow hot crossing. Closed on the schematic.
+   * - RV-4
+     - The headroom bench read @m probes, which fail on an extracted netlist.
+     - medium
+     - Node voltages by net name, and each Vdsat from a copy of the device in the bench, held at those voltages; one device list, one loop.
+     - On the final schematic, the new bench and the old probes (with the comparator's split tail added) give the same margin_mv, signal_margin_mv and comp_margin_mv to every printed digit at tt and ff_hot, both common modes. Closed.
+   * - RV-5
+     - The comparator's own hysteresis was never measured.
+     - medium
+     - ``comp`` drives the comparator alone about VCMREF through the divider's impedance, loaded by the buffer and the flip-flop.
+     - Before the repair: 67.9 mV at tt, 35.0 mV at ff_hot, 57.5 mV at ff_cold. After: 68.4, 39.3 and 58.0 mV. The bench becomes the comparator's own row when the core is drawn. Closed for the schematic.
+   * - RV-faults
+     - A circuit slip could pass every row.
+     - high
+     - ``fault_testn_steering`` (the TESTN slice steered into OUTP) and ``fault_comparator_ratio`` (cross-coupled loads at twice the diode width) are patches that signoff applies to a copy.
+     - Whole run: the first is caught by test_forced_low (0 in all 150 samples), the second by hysteresis (40.7 to 53.3 mV, 5 of 10 values outside). Closed on the schematic.

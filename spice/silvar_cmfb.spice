@@ -2,9 +2,9 @@
 
 .subckt silvar_cmfb OUTP OUTN VCMREF VCMFB VBN VDD VSS
 
-* divider, 2.1 kohm a side: it also sets the preamplifier's gain (gm1 times 2.1 kohm)
-xrdp OUTP SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=7
-xrdn OUTN SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=7
+* divider, 1.66 kohm a side: it also sets the preamplifier's gain (gm1 times 1.66 kohm)
+xrdp OUTP SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=6
+xrdn OUTN SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=6
 
 * error pair, 40 uA tail; wide low-Vt devices keep the tail in saturation with
 * VCMREF near 1 V at ss_cold

@@ -2,33 +2,46 @@
 
 .subckt silvar_comp INP INN OUT VBN VDD VSS
 
-* tail, 20 units of the IREF diode: 200 uA, in fingers of the unit's width
-xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.38 pd=50.9 ps=53.8
+* split tail, 10 units of the IREF diode a side: 200 uA, in fingers of the
+* unit's width
+xm5a SA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=3.05 as=3.19 pd=25.45 ps=26.9
+xm5b SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=3.05 as=3.19 pd=25.45 ps=26.9
 
-* input pair, 5 um2 for offset; low Vt keeps the tail in saturation with the
-* preamplifier's output common mode near 0.96 V at ss_cold
-xm1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 630 ohm between the sources, in segments as wide as the CMFB divider's.
+* The current step at each trip point flows through it, so part of the
+* comparator's own hysteresis follows the divider, and with it the
+* preamplifier's gain, over the resistor corners. The split tail keeps the
+* pair's source voltage.
+xrs1 SA SB VSS sky130_fd_pr__res_high_po w=1.41 l=7
+xrs2 SA SB VSS sky130_fd_pr__res_high_po w=1.41 l=7
+xrs3 SA SB VSS sky130_fd_pr__res_high_po w=1.41 l=7
 
-* diode loads, low Vt to keep the pair's drains high and small for speed
-xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* input pair, low Vt to keep the tails in saturation with the preamplifier's
+* output common mode near 0.96 V at ss_cold
+xm1 DN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 DP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cross-coupled loads at 2.1 times the diodes; the ratio sets the hysteresis,
-* which spans 18 to 40 mV at the pads over the corners and resistor crossings
-xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.35 ad=3.05 as=3.05 pd=21.58 ps=21.58
-xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.35 ad=3.05 as=3.05 pd=21.58 ps=21.58
+* diode loads, low Vt to keep the pair's drains high
+xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 ad=1.83 as=1.83 pd=13.18 ps=13.18
+xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 ad=1.83 as=1.83 pd=13.18 ps=13.18
 
-* output stage, same size as the diodes
-* The stage draws current only while OUT is low, so the supply current
-* depends on the data.
-xm8 MIR DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm9 OUT DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* NMOS mirror, short for a small MIR node
-xm10 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm11 OUT MIR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cross-coupled loads at 1.62 times the diodes. At L = 0.35 um the off
+* device, with its drain 0.8 V below VDD, leaked enough at ff and 85 C to
+* start the regeneration early and nearly halve the hysteresis there, so the
+* loads are 0.47 um long. Longer loads cost delay.
+xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 ad=2.96 as=2.96 pd=20.98 ps=20.98
+
+* output stage; the stage draws current only while OUT is low, so the supply
+* current depends on the data
+xm8 MIR DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm9 OUT DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NMOS mirror with a gain of 1.17: OUT falls through the mirror but rises
+* directly, and the extra pull-down evens the two edges
+xm10 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm11 OUT MIR VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * estimated wire
 cwm MIR VSS 10f
-cwo OUT VSS 10f
 .ends silvar_comp

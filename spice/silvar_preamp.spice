@@ -10,9 +10,11 @@ xm9 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.38 pd=5
 xm1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
 xm2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
 
-* NMOS cascodes, low Vt to keep the pair's drain low; two fingers share the output drain
-xm3 OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.6
-xm4 OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.6
+* NMOS cascodes, low Vt to keep the pair's drain low. They are wide so that
+* Vgs grows little with the extra current at 100 mV in, which the input device
+* below needs as drain voltage at 1.35 V common mode and 1.62 V.
+xm3 OUTN VCASN DN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.7 ps=58.3
+xm4 OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.7 ps=58.3
 
 * PMOS cascodes, low Vt so that VCASP sits well above ground; wide for a low
 * Vdsat, since they set the top of the output window
@@ -44,7 +46,4 @@ xitpp TESTPB TESTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xitnn TESTNB TESTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xitnp TESTNB TESTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* estimated wire to the comparator and the divider
-cwp OUTP VSS 10f
-cwn OUTN VSS 10f
 .ends silvar_preamp

@@ -18,4 +18,10 @@ cwbp VBP VSS 20f
 cwcn VCASN VSS 20f
 cwcp VCASP VSS 20f
 cwcm VCMFB VSS 15f
+
+* estimated wire between the drawn cells: preamplifier to comparator and
+* divider, comparator to buffer
+cwp OUTP VSS 10f
+cwn OUTN VSS 10f
+cwo DEC VSS 10f
 .ends silvar_rx

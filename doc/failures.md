@@ -37,3 +37,19 @@ With the comparator's cross-coupled ratio at 2.6 the hysteresis was 34 to 35 mV 
 ## Stack out of saturation at the peak of the swing
 
 With gain 3.2 and VCMREF at 0.6 VDD, the `headroom` bench gave signal_margin_mv of -35 mV at ss_hot and -41 mV at ff_hot at 1.35 V common mode: at plus and minus 100 mV the input device that takes most of the tail current, and the cascode above it, left saturation. The output window at 1.62 V is too narrow for the plan's swing. We raised VCMREF to 0.625 VDD, raised VCASN by about 45 mV through the replica's resistor, and lowered the divider to 2.1 kohm (gain 2.8 at tt). The margins rose to -8.0 and -3.0 mV, and the finding stays open in the review table.
+
+## Hysteresis near its floor at ff_hot
+
+The input-referred hysteresis was 17.8 mV at ff_hot against 29.6 mV at ss_hot and 40.1 mV at the slow hot resistor crossing (`trip`). The `comp` bench, which drives the comparator alone about VCMREF, showed two causes. The comparator's own hysteresis was 35.0 mV at ff_hot but 57.5 mV at ff_cold, because the off cross-coupled load, 0.35 um long with its drain 0.8 V below VDD, already carried 2 to 18 uA below the trip point at ff and 85 C and started the regeneration early. And the preamplifier's gain, which divides that figure, moves with the divider's poly, from 2.17 at the slow hot crossing to 3.53 at the fast cold one (`noise`), while the comparator's own figure did not move with the poly at all.
+
+Three sizings failed on the way. Loads 0.75 um long made the comparator's own hysteresis nearly flat over the corners, but the delay reached 1.5 to 1.8 ns. A 300 uA tail with short dense loads kept the delay at 1.16 ns, but the comparator's on-side input device then sat 136 mV in triode at plus and minus 100 mV (`headroom`, comp_margin_mv at ss_hot). A pair of PMOS current sources bleeding 50 to 80 uA into the comparator's drains collapsed the hysteresis to 3 to 17 mV.
+
+The comparator now has a split tail with 630 ohm of res_high_po between the two sources, so the current step at each trip point flows through poly of the divider's width and part of the comparator's own hysteresis follows the gain over the resistor corners. Its loads are 0.47 um long and the cross-coupled ratio is 1.62. The hysteresis spans 21.3 to 31.5 mV over the corners and 22.1 to 39.1 mV at the resistor crossings.
+
+## Stack out of saturation at 1.35 V common mode
+
+At plus and minus 100 mV, signal_margin_mv was -8.0 mV at ss_hot and -3.0 mV at ff_hot at 1.35 V, and -17.1 mV at the slow hot resistor crossing. The input device that takes most of the tail current and its cascode share the little room below VCASN, which sits close to VDD there. The split between them is set by the replica's IR drop, which moves with the poly, so the input device was short at low resistors and the cascode at high ones. We widened the NMOS cascodes from 16 to 48 um (and the replica in proportion), so the cascode's Vgs grows less with the extra current, lengthened the replica's resistor from 24 to 26 um and the load cascode bias resistor from 21 to 22 um, and shortened the divider from 7 to 6 um, which lowers the gain from 2.84 to 2.50 at tt. A replica whose drop came from a triode device instead of the resistor was tried and rejected, because its drop moved from 0.22 to 0.33 V over the corners. signal_margin_mv is now 6.9 mV or more at every corner and at both crossings.
+
+## Duty-cycle distortion at ss_cold
+
+The duty-cycle distortion was 166 ps at ss_cold, two thirds of its limit, against 34 to 100 ps at the other corners (`dcd`). Timing each stage there showed that the falling edge lost 46 ps in the comparator's output stage, which pulls down through its NMOS mirror, and 44 ps in the buffer's first inverter, whose weak PMOS left its threshold low for the slow edges of the comparator's output. We doubled the output stage, gave its mirror a gain of 1.17 and raised the buffer's first inverter to 1.5 and 3 um. The distortion is now 55 ps or less at every corner and crossing. A low-Vt mirror was tried first and reversed the error at the fast corners (116 ps at ff_hot).
