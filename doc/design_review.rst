@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The comparator's cross-coupled devices were smaller than its diode loads, so the stage had no hysteresis and trip would read about 0 mV.
      - high
      - Cross-coupled ratio above 1; as built 1.62 with 630 ohm of degeneration between split tails (RV-1).
-     - ``trip`` at tt: 29.9 mV at 1.05 V and 28.9 mV at 1.35 V. ``comp``, the comparator alone swept about VCMREF, gives its own hysteresis: 68.4 mV at tt, 39.3 to 75.5 mV over the corners (``signoff sim`` at each corner). Closed.
+     - ``trip`` at tt: 29.9 mV at 1.05 V and 28.9 mV at 1.35 V. ``comp``, the comparator alone swept about VCMREF, gives its own hysteresis: 68.9 mV at tt, 39.6 to 76.3 mV over the corners (``signoff sim`` at each corner). Closed.
    * - DR-2
      - With OUT stuck low the checker seeded seven zeros, locked and counted no errors, and a slip after lock was never recovered.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The CI time had no budget for extracted runs.
      - medium
      - Hold CI to 30 minutes on 8 cores, record each configuration's wall time, and shorten a bench that overruns.
-     - DR15_TEXT
+     - ``.ci/run`` on a fresh clone: 6 min 14 s of wall time, 42.8 CPU minutes on 8 cores, of which signoff/silvar.toml's spec check took 299 s and its faults check 74 s. ``testmode`` was shortened from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length. At tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one, and 30 samples at tt and ss_hot force both states. Open until the extracted runs are added.
    * - DR-16
      - Wire estimates between blocks sat inside the cells to be drawn.
      - medium
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The comparator's own hysteresis was never measured.
      - medium
      - ``comp`` drives the comparator alone about VCMREF through the divider's impedance, loaded by the buffer and the flip-flop.
-     - Before the repair: 67.9 mV at tt, 35.0 mV at ff_hot, 57.5 mV at ff_cold. After: 68.4, 39.3 and 58.0 mV. The bench becomes the comparator's own row when the core is drawn. Closed for the schematic.
+     - Before the repair: 69.7 mV at tt, 35.6 mV at ff_hot, 56.8 mV at ff_cold. After: 68.9, 39.6 and 58.4 mV. The bench becomes the comparator's own row when the core is drawn. Closed for the schematic.
    * - RV-faults
      - A circuit slip could pass every row.
      - high

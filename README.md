@@ -65,7 +65,7 @@ At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, 
 | `headroom`: margin, signal margin, comparator margin | 17.5, 6.9, 22.0 mV | 137.1, 132.9, 274.6 mV |
 | `cmfb_loop`: phase margin | 53.1 deg | 57.3 deg |
 | `startup`: settling | 0 ns | 0 ns |
-| `comp`: the comparator's own hysteresis | 69.7 mV | 63.2 mV |
+| `comp`: the comparator's own hysteresis | 70.2 mV | 64.1 mV |
 
 The supply current is 0.691 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -82,7 +82,7 @@ make check   # builds the checker bench from source and runs signoff run on ever
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`) and Icarus Verilog. `.ci/run` checks for them and fails if any is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present the run ends in SIGNOFF OPEN, with every open item on the pending list.
 
-CI_TIME_LINE
+`.ci/run` on a fresh clone, with an empty HOME, took 6 min 14 s of wall time on this machine's 8 cores (42.8 CPU minutes), against the 30-minute aim of CI. Nearly all of it is the one configuration, `signoff/silvar.toml`: its spec check took 299 s and its faults check 74 s, and its 760 figures equal those of the whole run that the tables above quote. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 
@@ -100,6 +100,6 @@ Where simulation moved a figure of the plan, the design follows the simulation:
 | Comparator input pair | regular Vt | low Vt | the preamplifier's output common mode is 0.96 V at ss_cold and 1.35 V (`headroom` bench), where a regular pair put the comparator's tail in triode |
 | CMFB | differential pair | pair with a 1.2 kohm and 5 pF lag network at VCMFB | holds the output common mode within 60 mV of VCMREF (`headroom` bench) and the loop's phase margin above 49 degrees (`cmfb_loop` bench) |
 
-The comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner (the comparator alone, driven about VCMREF), is 68.4 mV at tt, 75.5 mV at ss_cold, 74.7 mV at ss_hot, 58.0 mV at ff_cold and 39.3 mV at ff_hot. Every other figure in this section is from the same whole run on the schematic, and the divider's resistance from an operating point of the resistor alone at tt.
+The comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner (the comparator alone, driven about VCMREF), is 68.9 mV at tt, 76.3 mV at ss_cold, 75.9 mV at ss_hot, 58.4 mV at ff_cold and 39.6 mV at ff_hot. Every other figure in this section is from the same whole run on the schematic, and the divider's resistance from an operating point of the resistor alone at tt.
 
 The design review table is in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
