@@ -25,14 +25,13 @@ cwo dec 0 10f
 * comparator, output buffer and the checker's first flip-flop
 xcmp inp inn dec vbn vdd 0 silvar_comp
 xbuf dec out vdd 0 silvar_buf
-.include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f
 xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save out inp inn xcmp.dn xcmp.dp
+save out inp inn
 tran 1n 2.9u
 let vin = v(inp) - v(inn)
 meas tran t_rise when v(out) = half rise = 1 td = 100n

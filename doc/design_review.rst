@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The delay budget left no room for extraction or the cold slow corner.
      - high
      - 0.9 ns at tt, at most 1.2 ns on the schematic at both slow corners.
-     - ``delay``, worst of the two common modes and edges: 1.01 ns at tt, 1.00 ns at ss_cold, 1.200 ns at ss_hot, 1.10 ns at ff_hot, and 1.27 ns at the slow hot resistor crossing. ss_hot sits at the edge of the 1.2 ns budget, because the lower gain of RV-2 and the longer comparator loads of RV-1 cost about 60 and 80 ps there. Closed on the schematic; the extracted figures wait for the drawn core.
+     - ``delay``, worst of the two common modes and edges: 1.01 ns at tt, 1.00 ns at ss_cold, 1.200 ns at ss_hot, 1.10 ns at ff_hot, and 1.27 ns at the slow hot resistor crossing. ss_hot sits at the edge of the 1.2 ns budget, because the repairs of RV-1 and RV-2 (lower gain, longer comparator loads) cost 140 ps there against the first complete receiver's 1.06 ns. Closed on the schematic; the extracted figures wait for the drawn core.
    * - DR-7
      - The CI time budget was not built from runs.
      - medium

@@ -27,8 +27,8 @@ xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 ad=1.83 as=1.83 pd=13
 
 * cross-coupled loads at 1.62 times the diodes. At L = 0.35 um the off
 * device, with its drain 0.8 V below VDD, leaked enough at ff and 85 C to
-* start the regeneration early and nearly halve the hysteresis there, so the
-* loads are 0.47 um long. Longer loads cost delay.
+* start the regeneration early, and the hysteresis there fell to 0.63 of its
+* ff_cold value. At 0.47 um it is 0.68; longer loads cost delay.
 xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 ad=2.96 as=2.96 pd=20.98 ps=20.98
 xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 ad=2.96 as=2.96 pd=20.98 ps=20.98
 

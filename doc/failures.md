@@ -40,9 +40,9 @@ With gain 3.2 and VCMREF at 0.6 VDD, the `headroom` bench gave signal_margin_mv 
 
 ## Hysteresis near its floor at ff_hot
 
-The input-referred hysteresis was 17.8 mV at ff_hot against 29.6 mV at ss_hot and 40.1 mV at the slow hot resistor crossing (`trip`). The `comp` bench, which drives the comparator alone about VCMREF, showed two causes. The comparator's own hysteresis was 35.6 mV at ff_hot but 56.8 mV at ff_cold, because the off cross-coupled load, 0.35 um long with its drain 0.8 V below VDD, already carried 2 to 18 uA below the trip point at ff and 85 C and started the regeneration early. And the preamplifier's gain, which divides that figure, moves with the divider's poly, from 2.17 at the slow hot crossing to 3.53 at the fast cold one (`noise`), while the comparator's own figure did not move with the poly at all.
+The input-referred hysteresis was 17.8 mV at ff_hot against 29.6 mV at ss_hot and 40.1 mV at the slow hot resistor crossing (`trip`). The `comp` bench, which drives the comparator alone about VCMREF, showed two causes. The comparator's own hysteresis was 35.6 mV at ff_hot but 56.8 mV at ff_cold, because the off cross-coupled load, 0.35 um long with its drain 0.8 V below VDD, already carried 2 to 18 uA below the trip point at ff and 85 C (read in the `comp` deck at ff_hot) and started the regeneration early. And the preamplifier's gain, which divides that figure, moves with the divider's poly, from 2.17 at the slow hot crossing to 3.53 at the fast cold one (`noise`), while the comparator's own figure did not move with the poly at all.
 
-Three sizings failed on the way. Loads 0.75 um long made the comparator's own hysteresis nearly flat over the corners, but the delay reached 1.3 to 1.9 ns. A 300 uA tail with short dense loads kept the delay at 1.16 ns, but the comparator's on-side input device then sat 136 mV in triode at plus and minus 100 mV (`headroom`, comp_margin_mv at ss_hot). A pair of PMOS current sources bleeding 50 to 80 uA into the comparator's drains collapsed the hysteresis to 3 to 17 mV.
+Three sizings failed on the way, each tried by rerunning signoff's trip, delay, dcd and headroom decks with the comparator swapped (runs not kept). Loads 0.75 um long made the comparator's own hysteresis nearly flat over the corners, but the delay reached 1.3 to 1.9 ns. A 300 uA tail with short dense loads kept the delay at 1.16 ns, but the comparator's on-side input device then sat 136 mV in triode at plus and minus 100 mV (`headroom`, comp_margin_mv at ss_hot). A pair of PMOS current sources bleeding 50 to 80 uA into the comparator's drains collapsed the hysteresis to 3 to 17 mV.
 
 The comparator now has a split tail with 630 ohm of res_high_po between the two sources, so the current step at each trip point flows through poly of the divider's width and part of the comparator's own hysteresis follows the gain over the resistor corners. Its loads are 0.47 um long and the cross-coupled ratio is 1.62. The hysteresis spans 21.3 to 31.5 mV over the corners and 22.1 to 39.1 mV at the resistor crossings.
 
@@ -52,4 +52,4 @@ At plus and minus 100 mV, signal_margin_mv was -8.0 mV at ss_hot and -3.0 mV at 
 
 ## Duty-cycle distortion at ss_cold
 
-The duty-cycle distortion was 166 ps at ss_cold, two thirds of its limit, against 34 to 100 ps at the other corners (`dcd`). Timing each stage there showed that the falling edge lost 46 ps in the comparator's output stage, which pulls down through its NMOS mirror, and 44 ps in the buffer's first inverter, whose weak PMOS left its threshold low for the slow edges of the comparator's output. We doubled the output stage, gave its mirror a gain of 1.17 and raised the buffer's first inverter to 1.5 and 3 um. The distortion is now 55 ps or less at every corner and crossing. A low-Vt mirror was tried first and reversed the error at the fast corners (116 ps at ff_hot).
+The duty-cycle distortion was 166 ps at ss_cold, two thirds of its limit, against 39 to 102 ps at the other corners (`dcd`). Timing each stage there showed that the falling edge lost 46 ps in the comparator's output stage, which pulls down through its NMOS mirror, and 44 ps in the buffer's first inverter, whose weak PMOS left its threshold low for the slow edges of the comparator's output. We doubled the output stage, gave its mirror a gain of 1.17 and raised the buffer's first inverter to 1.5 and 3 um. The distortion is now 55 ps or less at every corner and crossing. A low-Vt mirror was tried first and reversed the error at the fast corners (116 ps at ff_hot).
