@@ -1,33 +1,45 @@
 # Silvar LVDS receiver
 
 SIGNOFF ?= signoff
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop startup noise term comp
 CROSSINGS := ss_hot_res_low ff_cold_res_high
 CROSSING_BENCHES := prbs trip delay dcd testmode testshift headroom cmfb_loop startup noise comp
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SHORT_BENCHES := trip delay dcd testmode testshift headroom cmfb_loop comp
 
 include tb/prbs.mk
 
-.PHONY: all typ check corners mc crossings layout bathtub bist clean
+.PHONY: all typ check gds plots corners mc crossings layout bathtub bist clean
 
 all: tb
 
 # whole receiver at tt receiving PRBS7, both common modes
-typ: tb
+typ: tb gds
 	$(SIGNOFF) sim signoff/silvar.toml prbs --corner tt
 
+# the drawn core, GDS only
+gds:
+	$(PYTHON) layout/core.py build/layout
+
+# the committed picture of the drawn core
+plots: gds
+	$(PYTHON) doc/plot_layout.py doc/core_layout.png
+
 # everything from source, then every configuration signed off whole
-check: tb
+check: tb gds
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "check: signoff not found" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		$(SIGNOFF) run $$config || exit 1; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # every transistor bench at every corner, outside the whole run
-corners: tb
+corners: tb gds
 	@for bench in $(BENCHES); do \
 		for corner in $(CORNERS); do \
 			$(SIGNOFF) sim signoff/silvar.toml $$bench --corner $$corner --samples 0 || exit 1; \
@@ -35,11 +47,19 @@ corners: tb
 	done
 
 # fixed-seed mismatch of the benches whose rows take samples
-mc: tb
+mc: tb gds
 	$(SIGNOFF) sim signoff/silvar.toml trip --corner tt --samples 30
 	$(SIGNOFF) sim signoff/silvar.toml testmode --corner tt --samples 30
 
-layout bathtub bist:
+# the drawn core: DRC, LVS and its own rows, then the short benches of the
+# receiver on its extraction at tt
+layout: tb gds
+	$(SIGNOFF) run signoff/core.toml
+	@for bench in $(SHORT_BENCHES); do \
+		$(SIGNOFF) sim signoff/silvar.toml $$bench --corner tt || exit 1; \
+	done
+
+bathtub bist:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 
@@ -47,7 +67,7 @@ clean:
 	rm -rf build
 
 # every bench of a block at the resistor crossings that no corner holds
-crossings: tb
+crossings: tb gds
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			$(SIGNOFF) sim signoff/hand/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \

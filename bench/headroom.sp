@@ -63,9 +63,9 @@ xcmp_m5a cmp_m5a_d cmp_m5a_g cmp_m5a_s cmp_m5a_b sky130_fd_pr__nfet_01v8 w=20 l=
 xt_cmp_m5b xrx.xcmp.sb iref 0 0 cmp_m5b_d cmp_m5b_g cmp_m5b_s cmp_m5b_b terminals
 xcmp_m5b cmp_m5b_d cmp_m5b_g cmp_m5b_s cmp_m5b_b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=3.05 as=3.19 pd=25.45 ps=26.9
 xt_cmp_m1 xrx.xcmp.dn xrx.outp xrx.xcmp.sa 0 cmp_m1_d cmp_m1_g cmp_m1_s cmp_m1_b terminals
-xcmp_m1 cmp_m1_d cmp_m1_g cmp_m1_s cmp_m1_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcmp_m1 cmp_m1_d cmp_m1_g cmp_m1_s cmp_m1_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xt_cmp_m2 xrx.xcmp.dp xrx.outn xrx.xcmp.sb 0 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b terminals
-xcmp_m2 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcmp_m2 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 .control
 set num_threads=1

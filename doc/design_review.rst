@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, and the review of the first complete receiver added RV-1 to RV-5. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic; a finding whose run belongs to a later part is marked open.
+The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, and the review of the first complete receiver added RV-1 to RV-5. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The delay budget left no room for extraction or the cold slow corner.
      - high
      - 0.9 ns at tt, at most 1.2 ns on the schematic at both slow corners.
-     - ``delay``, worst of the two common modes and edges: 1.01 ns at tt, 1.00 ns at ss_cold, 1.200 ns at ss_hot, 1.10 ns at ff_hot, and 1.27 ns at the slow hot resistor crossing. ss_hot sits at the edge of the 1.2 ns budget, because the repairs of RV-1 and RV-2 (lower gain, longer comparator loads) cost 140 ps there against the first complete receiver's 1.06 ns. Closed on the schematic; the extracted figures wait for the drawn core.
+     - ``delay``, worst of the two common modes and edges: 1.01 ns at tt, 1.00 ns at ss_cold, 1.200 ns at ss_hot, 1.10 ns at ff_hot, and 1.27 ns at the slow hot resistor crossing. ss_hot sits at the edge of the 1.2 ns budget, because the repairs of RV-1 and RV-2 (lower gain, longer comparator loads) cost 140 ps there against the first complete receiver's 1.06 ns. Closed on the schematic. On the extracted core (whole run with both cells drawn): 1.16 ns at tt, 1.15 ns at ss_cold, 1.39 ns at ss_hot, 1.24 ns at ff_hot, and 1.47 ns at the slow hot resistor crossing (``make crossings``). The drawn comparator's wiring cost about 0.2 ns at ss_hot before its drain strips were left on li1 (see the failure notes). Closed.
    * - DR-7
      - The CI time budget was not built from runs.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - Once a cell is drawn, signoff simulates its extraction, so a fault that patches the schematic alone is no longer seen.
      - high
      - Each circuit fault will patch the schematic and the layout script together, with a build that remakes the GDS.
-     - Both circuit faults patch the schematic today, while nothing is drawn, and are caught (see RV-faults below). Open until the core is drawn.
+     - Both circuit faults patch spice/ and layout/core.py alike and rebuild the GDS with ``make gds``. In the copies LVS matches (``signoff extract``) and the whole run catches both (see RV-faults). fault_tail_contact drops the met2 bus over the tail's VSS source strips in layout/core.py alone and fails LVS of silvar_preamp in signoff/core.toml. Closed.
    * - DR-13
      - Corners, repairs and layout did not fit one piece of work, and a size moved after drawing forces a redraw.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - Mismatch rows left corners and the schematic view unjudged.
      - high
      - Locked test-mode rows at all five corners; own offset and hysteresis rows at the other four; signoff/schematic.toml for the schematic's offset once the core is drawn.
-     - Whole run: both forced states in all 150 samples; offset sigma 2.03 to 2.55 mV and hysteresis 20.0 to 34.0 mV in every sample at ss_cold, ss_hot, ff_cold and ff_hot; each test pin's shift 53.7 to 69.5 mV in 30 samples at tt. signoff/schematic.toml waits for the drawn core. Open for that part.
+     - Whole run: both forced states in all 150 samples; offset sigma 2.03 to 2.55 mV and hysteresis 20.0 to 34.0 mV in every sample at ss_cold, ss_hot, ff_cold and ff_hot; each test pin's shift 53.7 to 69.5 mV in 30 samples at tt. On the extracted core the same rows give 1.93 to 2.29 mV and 17.9 to 32.6 mV, and the shifts 54.1 to 69.5 mV. signoff/schematic.toml holds the schematic's offset sigma: 2.22 mV at tt and 2.22 mV at ss_hot over 30 samples. Closed.
    * - DR-15
      - The CI time had no budget for extracted runs.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - Wire estimates between blocks sat inside the cells to be drawn.
      - medium
      - cwp, cwn (OUTP, OUTN) and cwo (the comparator's output) moved into silvar_rx; only cwm goes when the comparator is drawn.
-     - Moved; the whole run above includes them in silvar_rx. delay and dcd on the extracted core wait for the drawing. Open.
+     - Moved, and cwm dropped from the drawn comparator. With both cells drawn and the three estimates in silvar_rx, the whole run gives a worst delay of 1.39 ns and a worst duty-cycle distortion of 87 ps, both at ss_hot. Closed.
    * - R2-1
      - Nothing measured the test current: a slice mirror twice too large passed both forced states and still let a 90 mV offset through the tester.
      - high
@@ -131,9 +131,9 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The comparator's own hysteresis was never measured.
      - medium
      - ``comp`` drives the comparator alone about VCMREF through the divider's impedance, loaded by the buffer and the flip-flop.
-     - Before the repair: 69.7 mV at tt, 35.6 mV at ff_hot, 56.8 mV at ff_cold. After: 68.9, 39.6 and 58.4 mV. The bench becomes the comparator's own row when the core is drawn. Closed for the schematic.
+     - Before the repair: 69.7 mV at tt, 35.6 mV at ff_hot, 56.8 mV at ff_cold. After: 68.9, 39.6 and 58.4 mV. The bench is the comparator's own row in signoff/core.toml, on its extraction: 64.6 mV at tt, 71.1 mV at ss_cold and 37.4 mV at ff_hot. Closed.
    * - RV-faults
      - A circuit slip could pass every row.
      - high
-     - ``fault_testn_steering`` (the TESTN slice steered into OUTP) and ``fault_comparator_ratio`` (cross-coupled loads at twice the diode width) are patches that signoff applies to a copy.
-     - Whole run: the first is caught by test_forced_low (0 in all 150 samples), the second by hysteresis (40.7 to 53.3 mV, 5 of 10 values outside). Closed on the schematic.
+     - ``fault_testn_steering`` (the TESTN slice steered into OUTP) and ``fault_comparator_ratio`` (cross-coupled loads at twice the diode width) are patches that signoff applies to a copy, to the schematic and the layout script alike, with ``make gds`` as their build.
+     - Whole run on the extracted core: the first is caught by test_forced_low (0 in all 150 samples), the second by hysteresis (40.2 to 53.3 mV, 5 of 10 values outside). Closed. Its model half is not built (pending row fault_comparator_ratio_model).

@@ -17,20 +17,21 @@ xrs2 SA SB VSS sky130_fd_pr__res_high_po w=1.41 l=7
 xrs3 SA SB VSS sky130_fd_pr__res_high_po w=1.41 l=7
 
 * input pair, low Vt to keep the tails in saturation with the preamplifier's
-* output common mode near 0.96 V at ss_cold
-xm1 DN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2 DP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* output common mode near 0.96 V at ss_cold; two fingers each, drawn A B B A
+xm1 DN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xm2 DP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* diode loads, low Vt to keep the pair's drains high
-xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 ad=1.83 as=1.83 pd=13.18 ps=13.18
-xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 ad=1.83 as=1.83 pd=13.18 ps=13.18
+* diode loads, low Vt to keep the pair's drains high; these and the
+* cross-coupled loads are two fingers each, drawn A B B A about the VDD strips
+xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 nf=2 ad=1.83 as=0.91 pd=13.76 ps=6.88
+xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 nf=2 ad=0.91 as=0.91 pd=6.88 ps=6.88
 
 * cross-coupled loads at 1.62 times the diodes. At L = 0.35 um the off
 * device, with its drain 0.8 V below VDD, leaked enough at ff and 85 C to
 * start the regeneration early, and the hysteresis there fell to 0.63 of its
 * ff_cold value. At 0.47 um it is 0.68; longer loads cost delay.
-xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 ad=2.96 as=2.96 pd=20.98 ps=20.98
-xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 nf=2 ad=2.96 as=1.48 pd=21.56 ps=10.78
+xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 nf=2 ad=1.48 as=1.48 pd=10.78 ps=10.78
 
 * output stage; the stage draws current only while OUT is low, so the supply
 * current depends on the data
@@ -42,6 +43,4 @@ xm9 OUT DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.5
 xm10 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm11 OUT MIR VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* estimated wire
-cwm MIR VSS 10f
 .ends silvar_comp

@@ -11,63 +11,79 @@ Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It terminates t
                 +--> silvar_bias <-- IREF 10 uA: VBN VBP VCASN (follows VCT) VCASP VCMREF (0.625 VDD)
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `spice/`, joined in `spice/silvar_rx.spice`. The checker is `rtl/prbs7_checker.sv`.
+Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `spice/`, joined in `spice/silvar_rx.spice`. The preamplifier and the comparator are drawn by `layout/core.py` (`make gds` writes their GDS to `build/layout/`), and every row below simulates their extraction. The checker is `rtl/prbs7_checker.sv`.
 
 ## Results
 
-All figures are from one whole `signoff run signoff/silvar.toml` on the schematic (no layout is drawn yet), with estimated wire capacitors. The worst corner is the worst of the five corners at both input common modes. The resistor crossings come from `make crossings`, which runs every block's benches there with `signoff sim` outside the whole run.
+The extracted columns are from one whole `signoff run signoff/silvar.toml` in the work tree, with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the same run in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes.
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| PRBS7 errors, 254 bits at 400 Mb/s, tt alone | 0 | 0 | 0 | met |
-| PRBS7 lock, tt alone | 1 | 1 | 1 | met |
-| PRBS7 errors at every corner | 0 | 0 | 0 (all corners) | met on the schematic, extracted pending |
-| PRBS7 lock at every corner | 1 | 1 | 1 (all corners) | met on the schematic, extracted pending |
-| Hysteresis | 15 to 45 mV | 29.9 mV | 21.3 mV (ff_hot), 31.5 mV (ss_hot) | met on the schematic, extracted pending |
-| Offset sigma, 30 samples at tt | 4 mV | 2.23 mV | 2.23 mV (1.05 V) | met on the schematic, extracted pending |
-| Delay, rising | 1.5 ns | 1.01 ns | 1.20 ns (ss_hot) | met on the schematic, extracted pending |
-| Delay, falling | 1.5 ns | 1.00 ns | 1.18 ns (ss_hot) | met on the schematic, extracted pending |
-| Duty-cycle distortion | 250 ps | 17 ps | 54 ps (ss_cold) | met on the schematic, extracted pending |
-| Test mode, forced high, 30 samples at every corner | 1 | 1 | 1 (all 150) | met |
-| Test mode, forced low, 30 samples at every corner | 1 | 1 | 1 (all 150) | met |
-| Supply current at 400 Mb/s, checker excluded | 1.6 mA | 0.691 mA | (tt only) | met |
-| Preamplifier headroom at the operating point | 0 mV | 81.0 mV | 61.0 mV (ss_cold, 1.35 V) | met |
-| CMFB phase margin | 45 deg | 54.8 deg | 49.9 deg (ff_cold) | met |
-| Start-up, settling after the supply ramp | 1000 ns | 0 ns | 0 ns | met |
-| Model delay against transistors | 15 % | | | pending: no model yet |
-| Checker bench, reset test, setup and hold slack, routing | 0 | | | pending: not built yet |
-| Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.34 mV | 0.43 mV (ff_hot) | met |
-| PRBS7 errors and lock at 800 Mb/s (stretch) | 0, 1 | 0, 1 | (tt only) | met |
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors, 254 bits at 400 Mb/s, tt alone | 0 | 0 | 0 | 0 | met |
+| PRBS7 lock, tt alone | 1 | 1 | 1 | 1 | met |
+| PRBS7 errors at every corner | 0 | 0 | 0 | 0 (all corners) | met |
+| PRBS7 lock at every corner | 1 | 1 | 1 | 1 (all corners) | met |
+| Hysteresis | 15 to 45 mV | 19.7 mV (ff_hot), 29.0 mV (ss_hot) | 28.1 mV | 19.7 mV (ff_hot), 29.7 mV (ss_hot) | met |
+| Offset sigma, 30 samples at tt | 4 mV | 2.22 mV | 2.08 mV | 2.08 mV (1.05 V) | met |
+| Delay, rising | 1.5 ns | 1.20 ns (ss_hot) | 1.16 ns | 1.39 ns (ss_hot) | met |
+| Delay, falling | 1.5 ns | 1.17 ns (ss_hot) | 1.14 ns | 1.35 ns (ss_hot) | met |
+| Duty-cycle distortion | 250 ps | 61 ps (ss_hot) | 54 ps | 87 ps (ss_hot) | met |
+| Test mode, forced high, 30 samples at every corner | 1 | 1 (all 150) | 1 | 1 (all 150) | met |
+| Test mode, forced low, 30 samples at every corner | 1 | 1 (all 150) | 1 | 1 (all 150) | met |
+| Supply current at 400 Mb/s, checker excluded | 1.6 mA | 0.693 mA | 0.693 mA | (tt only) | met |
+| Preamplifier headroom at the operating point | 0 mV | 61.0 mV (ss_cold, 1.35 V) | 81.0 mV | 61.3 mV (ss_cold, 1.35 V) | met |
+| CMFB phase margin | 45 deg | 49.9 deg (ff_cold) | 52.8 deg | 49.1 deg (ff_hot) | met |
+| Start-up, settling after the supply ramp | 1000 ns | 0 ns | 0 ns | 0 ns | met |
+| Model delay against transistors | 15 % | | | | pending: no model yet |
+| Checker bench, reset test, setup and hold slack, routing | 0 | | | | pending: not built yet |
+| Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.43 mV (ff_hot) | 0.31 mV | 0.39 mV (ff_hot) | met |
+| PRBS7 errors and lock at 800 Mb/s (stretch) | 0, 1 | 0, 1 | 0, 1 | (tt only) | met |
 
-The project adds rows of its own, judged in the same run:
+The project adds rows of its own, judged in the same runs:
 
-| Row | Limit | tt | Range | Status |
-|---|---|---|---|---|
-| Trip midpoint shift with TESTP | 40 to 80 mV | 60.9 mV | 52.0 to 67.4 mV over the corners | met |
-| Trip midpoint shift with TESTN | 40 to 80 mV | 61.0 mV | 52.0 to 67.5 mV over the corners | met |
-| The two shifts, 30 samples at tt | 40 to 80 mV | | 53.7 to 69.5 mV | met |
-| Output common-mode move in a test state | 50 mV | 2.5 mV | 4.2 mV (ff_hot) | met |
-| The same, 30 samples at tt | 50 mV | | 4.3 mV | met |
-| Offset sigma, 30 samples at ss_cold, ss_hot, ff_cold and ff_hot | 4 mV | | 2.03 (ss_cold) to 2.55 mV (ff_hot) | met |
-| Hysteresis in every one of those samples | 15 to 45 mV | | 20.0 (ff_hot) to 34.0 mV (ss_hot) | met |
-| Termination, differential | 90 to 125 ohm | 107.2 ohm | 90.8 (ff_cold) to 124.4 ohm (ss_hot) | met |
+| Row | Limit | Schematic | Extracted, tt | Extracted, range | Status |
+|---|---|---|---|---|---|
+| Trip midpoint shift with TESTP | 40 to 80 mV | 51.9 to 67.4 mV | 60.8 mV | 53.0 (ss_cold) to 68.0 mV (ss_hot) | met |
+| Trip midpoint shift with TESTN | 40 to 80 mV | 51.9 to 67.5 mV | 60.8 mV | 52.9 (ss_cold) to 68.0 mV (ss_hot) | met |
+| The two shifts, 30 samples at tt | 40 to 80 mV | 53.7 to 69.3 mV | | 54.1 to 69.5 mV | met |
+| Output common-mode move in a test state | 50 mV | 4.2 mV (ff_hot) | 2.5 mV | 4.5 mV (ff_hot) | met |
+| The same, 30 samples at tt | 50 mV | 4.3 mV | | 4.9 mV | met |
+| Offset sigma, 30 samples at ss_cold, ss_hot, ff_cold and ff_hot | 4 mV | 2.03 to 2.54 mV | | 1.93 (ss_cold) to 2.29 mV (ff_hot) | met |
+| Hysteresis in every one of those samples | 15 to 45 mV | 18.7 to 31.1 mV | | 17.9 (ff_hot) to 32.6 mV (ss_hot) | met |
+| Termination, differential | 90 to 125 ohm | 90.8 to 124.4 ohm | 107.2 ohm | 90.8 (ff_cold) to 124.4 ohm (ss_hot) | met |
 
-At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, -20 C with high resistors), at both common modes:
+The termination is a schematic block in both columns. Two more configurations judge the views apart. `signoff/schematic.toml` holds the offset sigma from the schematic, which the specification asks for as well as the extracted one: 2.22 mV at tt and 2.22 mV at ss_hot over 30 samples (SIGNOFF PASS). `signoff/core.toml` runs DRC, LVS and extraction of the drawn cells and one row on each block alone, at tt, ss_cold and ff_hot, on the extraction (SIGNOFF PASS):
+
+| Cell | Area | DRC (KLayout deck and Magic) | LVS | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| silvar_preamp | 1233.8 um2 | 0 errors | matched | differential gain with the CMFB, comparator load | 1.8 to 3.5 | 2.50 | 3.02 | 1.99 |
+| silvar_comp | 582.1 um2 | 0 errors | matched | the comparator's own hysteresis, alone about VCMREF | 30 to 90 mV | 64.6 mV | 71.1 mV | 37.4 mV |
+
+The areas are signoff's area_um2 figures. The receiver's hysteresis is the comparator's own divided by the preamplifier's gain, so each block is held to the window that keeps the quotient within 15 to 45 mV. The preamplifier's bandwidth from the same bench is 968 MHz at tt, 837 MHz at ss_cold and 1020 MHz at ff_hot.
+
+At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, -20 C with high resistors), at both common modes, `make crossings` runs every block's benches with `signoff sim` on the extracted core:
 
 | Bench | Slow hot, low resistors | Fast cold, high resistors |
 |---|---|---|
-| `prbs`: errors, lock, supply current | 0, 1, 0.65 mA | 0, 1, 0.72 mA |
-| `trip`: hysteresis | 38.4 to 39.1 mV | 22.1 to 22.9 mV |
-| `delay`: worst edge | 1.27 ns | 0.85 ns |
-| `dcd` | 55 ps | 1 ps |
-| `testmode`: both states forced, common-mode move | yes, 8.2 mV | yes, 1.2 mV |
-| `testshift`: TESTP, TESTN | 66.4, 66.3 mV | 55.6, 55.7 mV |
-| `headroom`: margin, signal margin, comparator margin | 17.5, 6.9, 22.0 mV | 137.1, 132.9, 274.6 mV |
-| `cmfb_loop`: phase margin | 53.1 deg | 57.3 deg |
+| `prbs`: errors, lock, supply current | 0, 1, 0.64 mA | 0, 1, 0.74 mA |
+| `trip`: hysteresis | 36.1 to 36.8 mV | 20.9 to 21.7 mV |
+| `delay`: worst edge | 1.47 ns | 0.97 ns |
+| `dcd` | 110 ps | 29 ps |
+| `testmode`: both states forced, common-mode move | yes, 8.4 mV | yes, 1.2 mV |
+| `testshift`: TESTP, TESTN | 67.2, 67.2 mV | 54.5, 54.5 mV |
+| `headroom`: margin, signal margin, comparator margin | 17.8, 7.0, 22.9 mV | 136.3, 132.2, 263.7 mV |
+| `cmfb_loop`: phase margin | 48.9 deg | 57.1 deg |
 | `startup`: settling | 0 ns | 0 ns |
-| `comp`: the comparator's own hysteresis | 70.2 mV | 64.1 mV |
+| `noise`: preamplifier gain, input noise | 1.90, 0.40 mV | 3.17, 0.25 mV |
+| `comp`: the comparator's own hysteresis | 65.4 mV | 61.9 mV |
 
-The supply current is 0.691 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+The slow hot crossing is the tightest point of the delay, 1.47 ns against 1.5 ns. The supply current is 0.693 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Layout
+
+![The drawn core](doc/core_layout.png)
+
+`layout/core.py` draws both cells with klayout.db, layer by layer, as rows of fingers with met2 buses across each row and met3 trunks between rows. The preamplifier (left, 16.2 by 76.3 um) stacks its tail, the input pair, the NMOS cascodes, then in its well the PMOS cascodes, the loads and the test-slice switches, every pair of devices mirrored about the centre line. The input pair is a common centroid of four 10 um fingers a device, A B B A over B A A B about shared TAIL strips, with a dummy on VSS at each end of each row, and the tail's 20 fingers keep the IREF unit's 2 um. The comparator (right, 15.4 by 37.7 um) has its three degeneration resistors at the bottom, its split tail in pairs of fingers, the input pair as four single-finger islands in A B B A, and in its well the cross-coupled and diode loads, each A B B A, in two rows that share their strips so that the latch nodes DN and DP stay short. Each group sits in its own substrate or well tap ring, on one VSS. `make plots` redraws the picture from the GDS with `doc/plot_layout.py`.
 
 ## Set-up
 
@@ -78,11 +94,9 @@ make typ     # the whole receiver at tt receiving PRBS7, both common modes: erro
 make check   # builds the checker bench from source and runs signoff run on every configuration in signoff/
 ```
 
-`make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make layout`, `make bathtub` and `make bist` are not built yet and stop with a message.
+`make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make gds` draws the core, and `make layout` draws it, signs off `signoff/core.toml` (DRC, LVS, extraction and the two block rows) and runs the receiver's short benches on the extraction at tt. `make bathtub` and `make bist` are not built yet and stop with a message.
 
-The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`) and Icarus Verilog. `.ci/run` checks for them and fails if any is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present the run ends in SIGNOFF OPEN, with every open item on the pending list.
-
-`.ci/run` on a fresh clone, with an empty HOME, took 6 min 14 s of wall time on this machine's 8 cores (42.8 CPU minutes), against the 30-minute aim of CI. Nearly all of it is the one configuration, `signoff/silvar.toml`: its spec check took 299 s and its faults check 74 s, and its 760 figures equal those of the whole run that the tables above quote. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
+The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, and a Python with KLayout's `klayout` module (`$PYTHON_EXE`, or `python3`). `.ci/run` checks for them, installs `klayout` from PyPI where the module is missing, and fails if anything else is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present `signoff/core.toml` and `signoff/schematic.toml` end in SIGNOFF PASS, and `signoff/silvar.toml` in SIGNOFF OPEN, with every open item on the pending list.
 
 ## Design figures
 
@@ -98,8 +112,9 @@ Where simulation moved a figure of the plan, the design follows the simulation:
 | Comparator cross-coupled ratio | 2 to 2.5 | 1.62, loads 0.47 um long | with the degeneration below, centres the hysteresis between 15 and 45 mV over the corners and the resistor crossings |
 | Comparator tail | one 300 uA source | two 100 uA sources with 630 ohm of res_high_po between the sources | part of the comparator's own hysteresis follows the divider's poly, and so the gain, over the resistor corners |
 | Comparator input pair | regular Vt | low Vt | the preamplifier's output common mode is 0.96 V at ss_cold and 1.35 V (`headroom` bench), where a regular pair put the comparator's tail in triode |
+| Comparator pair and loads | one finger each | two fingers each, drawn A B B A | they set the offset and the hysteresis, so they are interdigitated in the layout |
 | CMFB | differential pair | pair with a 1.2 kohm and 5 pF lag network at VCMFB | holds the output common mode within 60 mV of VCMREF (`headroom` bench) and the loop's phase margin above 49 degrees (`cmfb_loop` bench) |
 
-The comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner (the comparator alone, driven about VCMREF), is 68.9 mV at tt, 76.3 mV at ss_cold, 75.9 mV at ss_hot, 58.4 mV at ff_cold and 39.6 mV at ff_hot. Every other figure in this section is from the same whole run on the schematic, and the divider's resistance from an operating point of the resistor alone at tt.
+Before the core was drawn, the comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner on the schematic (the comparator alone, driven about VCMREF), was 68.9 mV at tt, 76.3 mV at ss_cold, 75.9 mV at ss_hot, 58.4 mV at ff_cold and 39.6 mV at ff_hot. The other figures in this section are from the last whole run on the schematic before the core was drawn, and the divider's resistance from an operating point of the resistor alone at tt.
 
 The design review table is in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.

@@ -53,3 +53,21 @@ At plus and minus 100 mV, signal_margin_mv was -8.0 mV at ss_hot and -3.0 mV at 
 ## Duty-cycle distortion at ss_cold
 
 The duty-cycle distortion was 166 ps at ss_cold, two thirds of its limit, against 39 to 102 ps at the other corners (`dcd`). Timing each stage there showed that the falling edge lost 46 ps in the comparator's output stage, which pulls down through its NMOS mirror, and 44 ps in the buffer's first inverter, whose weak PMOS left its threshold low for the slow edges of the comparator's output. We doubled the output stage, gave its mirror a gain of 1.17 and raised the buffer's first inverter to 1.5 and 3 um. The distortion is now 55 ps or less at every corner and crossing. A low-Vt mirror was tried first and reversed the error at the fast corners (116 ps at ff_hot).
+
+## Implants and markers of the drawn islands too close
+
+The first DRC of the drawn comparator (`signoff run signoff/core.toml --only drc`) failed rpm.2 (0.84 um) and psdm.1 (0.38 um) between the three res_high_po, and nsdm.1 between the input pair's islands and between the two mirror devices, because each island carried its own implant 0.125 um round its diffusion. The same run failed Magic's licon.9 with psdm.5a: a PMOS gate contact sat 0.19 um from the p+ diffusion, where 0.235 um is needed. We now draw one rpm, psdm and npc over the three resistors, one nsdm or psdm (and lvtn) over each group of islands, and PMOS gate heads 0.045 um longer than NMOS ones.
+
+## Gate bars of short devices
+
+The first DRC of the drawn preamplifier failed poly.2, licon.8 and licon.1 at the 0.15 um gates. A single finger's poly bar, widened to 0.33 um for its licon, came within 0.2 um of the next gate in the two-switch islands, and the bar over the six cascode fingers ended 0.01 um short of its outer licons. The row helper now places each bar 0.21 um clear of other gates and 0.08 um round every licon, and keeps its mcons 0.06 um inside the met1 (met1.4, met1.5).
+
+## Vias at the ends of extended strips
+
+When the comparator's load rows were redrawn to share their strips, the vias at the two strips carried past the rows (DP down to the output stage's gate, DN up to it) failed via.5a: a 0.26 um strip gives 0.055 um at its sides, so the end must give 0.085 um. Both strips now end 0.165 um past the via's centre.
+
+## Delay after the comparator was drawn
+
+With only the comparator extracted, the delay at ss_hot rose from 1.20 to 1.42 ns (`signoff sim signoff/silvar.toml delay --corner ss_hot`). The extraction put 16 fF on DN and 13 fF on DP, which the schematic had not carried. Rerunning that deck with the extracted capacitors removed net by net gave 1.25 ns without those on DN and DP, 1.38 ns without those on SA and SB, and 1.34 ns without those on MIR and OUT. We redrew the cross-coupled and diode rows with the same strips, so that DN, DP and VDD run straight through both rows and the two DP gate rows share one contact bar. DN and DP fell to 13 and 10 fF and the delay to 1.39 ns, and with the preamplifier drawn too it was 1.44 ns at ss_hot.
+
+`make crossings` then gave 1.53 ns at the slow hot resistor crossing, over the 1.5 ns limit. Most of the capacitance left on DN and DP was Magic's fringe from each gate to the contact strips beside it, through li1 and met1 alike. The drain strips of DN, DP, MIR and OUT now carry li1 alone, with a met1 landing only where a bus crosses them, and the sources keep their met1. DN fell to 9.5 fF and DP to 7.5 fF, and the delay to 1.39 ns at ss_hot (whole run) and 1.47 ns at the crossing (`make crossings`). A 20 % larger comparator tail or smaller output stage gained only 0.035 and 0.016 ns at the crossing in reruns of its deck (runs not kept), so the circuit was left as it was.
