@@ -90,13 +90,15 @@ The slow hot crossing is the tightest point of the delay, 1.47 ns against 1.5 ns
 Two commands do all the set-up on a fresh machine:
 
 ```
-make typ     # the whole receiver at tt receiving PRBS7, both common modes: errors, lock, supply current
-make check   # builds the checker bench from source and runs signoff run on every configuration in signoff/
+make typ     # draws the core, then the whole receiver at tt receiving PRBS7, both common modes: errors, lock, supply current
+make check   # builds the checker bench and the core from source and runs signoff run on every configuration in signoff/
 ```
 
 `make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make gds` draws the core, and `make layout` draws it, signs off `signoff/core.toml` (DRC, LVS, extraction and the two block rows) and runs the receiver's short benches on the extraction at tt. `make bathtub` and `make bist` are not built yet and stop with a message.
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, and a Python with KLayout's `klayout` module (`$PYTHON_EXE`, or `python3`). `.ci/run` checks for them, installs `klayout` from PyPI where the module is missing, and fails if anything else is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present `signoff/core.toml` and `signoff/schematic.toml` end in SIGNOFF PASS, and `signoff/silvar.toml` in SIGNOFF OPEN, with every open item on the pending list.
+
+`.ci/run` on a fresh clone, with an empty HOME, took 11 min 59 s of wall time on this machine's 8 cores (82.6 CPU minutes), against the 30-minute aim of CI. The configurations run one after another: `signoff/core.toml` took 8 s, `signoff/schematic.toml` 29 s and `signoff/silvar.toml` 681 s, of which its spec check on the extracted core took 532 s and its faults check 149 s. The figures of all three equal those of the work-tree runs that the tables above quote (760, 6 and 4 values). The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 
