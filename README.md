@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `sp
 
 ## Results
 
-The extracted columns are from one whole `signoff run signoff/silvar.toml` in the work tree, with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the same run in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes.
+The extracted columns are from one whole `signoff run signoff/silvar.toml` in the work tree, with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The slow hot crossing is the tightest point of the delay, 1.47 ns against 1.5 ns
 
 ![The drawn core](doc/core_layout.png)
 
-`layout/core.py` draws both cells with klayout.db, layer by layer, as rows of fingers with met2 buses across each row and met3 trunks between rows. The preamplifier (left, 16.2 by 76.3 um) stacks its tail, the input pair, the NMOS cascodes, then in its well the PMOS cascodes, the loads and the test-slice switches, every pair of devices mirrored about the centre line. The input pair is a common centroid of four 10 um fingers a device, A B B A over B A A B about shared TAIL strips, with a dummy on VSS at each end of each row, and the tail's 20 fingers keep the IREF unit's 2 um. The comparator (right, 15.4 by 37.7 um) has its three degeneration resistors at the bottom, its split tail in pairs of fingers, the input pair as four single-finger islands in A B B A, and in its well the cross-coupled and diode loads, each A B B A, in two rows that share their strips so that the latch nodes DN and DP stay short. Each group sits in its own substrate or well tap ring, on one VSS. `make plots` redraws the picture from the GDS with `doc/plot_layout.py`.
+`layout/core.py` draws both cells with klayout.db, layer by layer, as rows of fingers with met2 buses across each row and met3 trunks between rows. The preamplifier (left, 16.2 by 76.3 um) stacks its tail, the input pair, the NMOS cascodes, then in its well the PMOS cascodes, the loads and the test-slice switches, every pair of devices mirrored about the centre line. The input pair is a common centroid of four 10 um fingers a device, A B B A over B A A B about shared TAIL strips, with a dummy on VSS at each end of each row, and the tail's 20 fingers keep the IREF unit's 2 um. The comparator (right, 15.4 by 37.7 um) has its three degeneration resistors at the bottom, its split tail in pairs of fingers, the input pair as four single-finger islands in A B B A, and in its well the cross-coupled and diode loads, each A B B A, in two rows that share their strips so that the latch nodes DN and DP stay short. In each cell the NMOS devices sit inside one substrate tap ring and the PMOS devices inside one well tap ring, on one VSS and one VDD. `make plots` redraws the picture from the GDS with `doc/plot_layout.py`.
 
 ## Set-up
 
