@@ -8,7 +8,7 @@ BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop sta
 CROSSINGS := ss_hot_res_low ff_cold_res_high
 CROSSING_BENCHES := prbs trip delay dcd testmode testshift headroom cmfb_loop startup noise comp
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-SHORT_BENCHES := trip delay dcd testmode testshift headroom cmfb_loop comp
+SHORT_BENCHES := trip delay dcd testmode testshift headroom cmfb_loop
 
 include tb/prbs.mk
 

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - Output swing at gain 4 and the comparator's pair at zero input left saturation at 1.62 V.
      - high
      - Gain 2.50 at tt, VCMREF at 0.625 VDD, 48 um NMOS cascodes, the replica's drop at 0.27 V, low-Vt comparator pair (RV-2).
-     - ``headroom``: signal_margin_mv at plus and minus 100 mV is 6.9 mV or more at every corner (ss_hot, 1.35 V) and at both resistor crossings; comp_margin_mv is 18.9 mV or more at every corner and 22.0 mV or more at the crossings. Closed on the schematic.
+     - ``headroom``: signal_margin_mv at plus and minus 100 mV is 6.9 mV or more at every corner (ss_hot, 1.35 V) and at both resistor crossings; comp_margin_mv is 18.9 mV or more at every corner and 22.0 mV or more at the crossings. Closed on the schematic. On the extracted core (whole run and ``make crossings``): signal_margin_mv 6.6 mV or more (ss_hot, 1.05 V) and 7.0 mV at the slow hot crossing, comp_margin_mv 18.3 mV or more (ss_hot) and 22.9 mV at the crossings. Closed.
    * - DR-4
      - 70 uA injected into one output overran the CMFB part of the loads.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - Hysteresis reached 45 mV at a resistor crossing, and the bottom of the stack had no corner.
      - medium
      - Target 25 mV, ff_hot added to the corners, crossings run by hand.
-     - ``make crossings`` runs prbs, trip, delay, dcd, testmode, testshift, headroom, cmfb_loop, startup, noise and comp at ss, 1.62 V, 85 C with low resistors and at ff, 1.98 V, -20 C with high resistors. Every figure meets its row there (hysteresis 38.4 to 39.1 mV and 22.1 to 22.9 mV, PRBS7 0 errors and locked, worst delay 1.27 ns); the README lists them. ``headroom`` at ff_hot runs in CI. Closed.
+     - ``make crossings`` runs prbs, trip, delay, dcd, testmode, testshift, headroom, cmfb_loop, startup, noise and comp at ss, 1.62 V, 85 C with low resistors and at ff, 1.98 V, -20 C with high resistors. On the schematic every figure met its row there (hysteresis 38.4 to 39.1 mV and 22.1 to 22.9 mV, PRBS7 0 errors and locked, worst delay 1.27 ns). On the extracted core every figure meets its row too (hysteresis 36.1 to 36.8 mV and 20.9 to 21.7 mV, PRBS7 0 errors and locked, worst delay 1.47 ns), and the README lists them. ``headroom`` at ff_hot runs in CI. Closed.
    * - DR-9
      - The offset budget left out voff mismatch.
      - medium

@@ -358,20 +358,19 @@ def draw_comp(layout):
     c.stack23(trunk["MIR"], y + 3.9)
     m11.bus("OUT", y + 4.6, [trunk["OUT"]])
     c.stack23(trunk["OUT"], y + 4.6)
-    mir_gate = []
     for row in (m10, m11):
         cy = row.gate_bus("top", [trunk["MIR"]])
         c.stack23(trunk["MIR"], cy)
-        mir_gate.append(cy)
 
     nmos_top = 21.4
     tap_ring(c, -ring_x, -0.6, ring_x, nmos_top, "p")
 
     # PMOS loads: the cross-coupled pair xm6 (gate DP) and xm7 (gate DN) below
     # the diodes xm3 (DN) and xm4 (DP), two fingers each, A B B A about the
-    # VDD strips. The two rows have the same strips, so DN, DP and VDD run
-    # straight up on met1, and the DP gates of both rows share one contact
-    # bar between them; DN and DP stay short, since they are the latch nodes.
+    # VDD strips. The two rows have the same strips, so DN and DP run straight
+    # through both on li1 and VDD on met1, and the DP gates of both rows share
+    # one contact bar between them; DN and DP stay short, since they are the
+    # latch nodes.
     x0, strips = -1.665, ["DN", "VDD", "DP", "VDD", "DN"]
     y_cross, w_cross, w_diode = 24.0, 5.1, 3.15
     y_diode = y_cross + w_cross + 0.85
@@ -419,7 +418,7 @@ def draw_comp(layout):
     for sx in vdd_x:
         c.box(MET1, sx - MET1_STRIP / 2, y_cross + w_cross - 0.01, sx + MET1_STRIP / 2, y_diode + 0.01)
 
-    # DN joined across the rows on met2 and taken down to the pair
+    # the two DN strips joined on met2 and taken down to the pair
     cross.bus("DN", y_cross + 1.0)
     c.stack23(trunk["DN"], y_cross + 1.0)
     # output stage: xm8 (MIR, gate DP) and xm9 (OUT, gate DN), one island

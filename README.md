@@ -65,7 +65,7 @@ At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, 
 
 | Bench | Slow hot, low resistors | Fast cold, high resistors |
 |---|---|---|
-| `prbs`: errors, lock, supply current | 0, 1, 0.64 mA | 0, 1, 0.74 mA |
+| `prbs`: errors, lock, supply current | 0, 1, 0.64 to 0.65 mA | 0, 1, 0.73 to 0.74 mA |
 | `trip`: hysteresis | 36.1 to 36.8 mV | 20.9 to 21.7 mV |
 | `delay`: worst edge | 1.47 ns | 0.97 ns |
 | `dcd` | 110 ps | 29 ps |

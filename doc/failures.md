@@ -71,3 +71,7 @@ When the comparator's load rows were redrawn to share their strips, the vias at 
 With only the comparator extracted, the delay at ss_hot rose from 1.20 to 1.42 ns (`signoff sim signoff/silvar.toml delay --corner ss_hot`). The extraction put 16 fF on DN and 13 fF on DP, which the schematic had not carried. Rerunning that deck with the extracted capacitors removed net by net gave 1.25 ns without those on DN and DP, 1.38 ns without those on SA and SB, and 1.34 ns without those on MIR and OUT. We redrew the cross-coupled and diode rows with the same strips, so that DN, DP and VDD run straight through both rows and the two DP gate rows share one contact bar. DN and DP fell to 13 and 10 fF and the delay to 1.39 ns, and with the preamplifier drawn too it was 1.44 ns at ss_hot.
 
 `make crossings` then gave 1.53 ns at the slow hot resistor crossing, over the 1.5 ns limit. Most of the capacitance left on DN and DP was Magic's fringe from each gate to the contact strips beside it, through li1 and met1 alike. The drain strips of DN, DP, MIR and OUT now carry li1 alone, with a met1 landing only where a bus crosses them, and the sources keep their met1. DN fell to 9.5 fF and DP to 7.5 fF, and the delay to 1.39 ns at ss_hot (whole run) and 1.47 ns at the crossing (`make crossings`). A 20 % larger comparator tail or smaller output stage gained only 0.035 and 0.016 ns at the crossing in reruns of its deck (runs not kept), so the circuit was left as it was.
+
+## The layout script in the ratio fault's copy
+
+The first build of fault_comparator_ratio's copy, with the cross-coupled rows 6.3 um tall, gave a comparator that failed DRC (met1.1, met1.6, via.4a) and LVS (one net more in the layout than in the schematic). The taller rows moved the DN contact bar above the output stage's DN gate, and the met1 that joins them was written from the bar up to the gate, which then ran backwards and left a sliver. The join now spans both points whichever lies higher, and the copy is DRC clean with LVS matched (`signoff extract` and `signoff run signoff/core.toml --only drc` in the copy).
