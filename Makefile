@@ -2,6 +2,8 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# the model bench runs under signoff and takes its Python from here
+export PYTHON_EXE := $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop startup noise term comp
@@ -11,8 +13,9 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SHORT_BENCHES := trip delay dcd testmode testshift headroom cmfb_loop
 
 include tb/prbs.mk
+include tb/checker.mk
 
-.PHONY: all typ check gds plots corners mc crossings layout bathtub bist clean
+.PHONY: all typ check test python gds plots corners mc crossings layout bathtub bist clean
 
 all: tb
 
@@ -20,16 +23,30 @@ all: tb
 typ: tb gds
 	$(SIGNOFF) sim signoff/silvar.toml prbs --corner tt
 
+# the Python packages that the layout script, the model, its tests and the
+# plots import, from PyPI where one is missing
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
+python:
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, klayout.db"
+
 # the drawn core, GDS only
-gds:
+gds: python
 	$(PYTHON) layout/core.py build/layout
 
-# the committed picture of the drawn core
-plots: gds
+# the committed plots of doc/: the drawn core, then the curves from runs at
+# tt and every corner (about 10 minutes)
+plots: tb gds
 	$(PYTHON) doc/plot_layout.py doc/core_layout.png
+	$(PYTHON) doc/plot_curves.py
+
+# the model's waveform code, fit and figures
+test: python
+	$(PYTHON) -m pytest -q tests
 
 # everything from source, then every configuration signed off whole
-check: tb gds
+check: tb gds test
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "check: signoff not found" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -59,9 +76,13 @@ layout: tb gds
 		$(SIGNOFF) sim signoff/silvar.toml $$bench --corner tt || exit 1; \
 	done
 
-bathtub bist:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# BER against the sampling instant from the model, at every corner
+bathtub: gds
+	$(PYTHON) model/bathtub.py
+
+# the checker's bench, reset test and OpenROAD run
+bist: checker_bench checker_reset
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - With OUT stuck low the checker seeded seven zeros, locked and counted no errors, and a slip after lock was never recovered.
      - high
      - Never seed from seven zeros; drop lock and seed again after 8 errors in 32 bits; prbs prints transitions and requires lock by bit 40.
-     - ``signoff sim signoff/silvar.toml prbs --corner tt --at vcm=1.2 --at stuck=1`` (pads held at -100 mV): locked = 0, transitions = 0, errors = 274. Closed at tt. The checker bench cases (constant lines, slip, saturation) are open, because that bench is not built yet.
+     - ``signoff sim signoff/silvar.toml prbs --corner tt --at vcm=1.2 --at stuck=1`` (pads held at -100 mV): locked = 0, transitions = 0, errors = 274. ``checker_bench`` (``make -s checker_bench``, Icarus, against a behavioural model compared on every clock): constant zero and constant one never lock, a one-bit slip and a burst of 8 errors in 32 bits drop lock and it locks again, and 300 errors read 255, in the whole run on the extracted core, with 0 of 9 cases failed. ``fault_counter_wrap`` (a counter that wraps) fails the bench. Closed.
    * - DR-3
      - Output swing at gain 4 and the comparator's pair at zero input left saturation at 1.62 V.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The checker's compare, count and carry did not fit 2.5 ns at the slow corners.
      - medium
      - Registered error bit ahead of the counter; both slow Liberty files in the flow.
-     - The error bit is registered in the RTL. The checker flow is not built yet. Open.
+     - The error bit is registered in the RTL, and ``checker_flow`` (``flow/run.sh``) times the routed checker at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with the 5 % derate. In the whole run setup slack is -0.98 ns at ss_n40C_1v60 and -0.63 ns at ss_100C_1v60, hold slack 0.12 ns at ff_n40C_1v95, and routing leaves 0 violations. The seeding and lock logic after the compare is still too deep for one cycle at the slow corners, and four attempts are in the failure notes. Open: checker_setup_slack is on the pending list.
    * - DR-6
      - The delay budget left no room for extraction or the cold slow corner.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - With TESTP run first, a dead TESTP source still read forced_high = 1.
      - medium
      - Order TESTN, TESTP, TESTN, and credit a state only after the other level.
-     - The order and the rule are in ``testmode``. The planted fault that holds TESTP's switch off is not built yet. Open.
+     - The order and the rule are in ``testmode``. ``fault_testp_dead`` ties the preamplifier's TESTP input to VSS in silvar_rx, so TESTP steers nothing. In the faults check of the whole run on the extracted core it reads forced_high = 0 in all 150 samples of test_forced_high, so the fault is caught. Closed.
    * - DR-12
      - Once a cell is drawn, signoff simulates its extraction, so a fault that patches the schematic alone is no longer seen.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - Ending the pattern made the checker count about 8 errors and drop lock before the host could read it.
      - high
      - A ``hold`` input, synchronous to the clock, freezes the lock flag, the counter and the pending error.
-     - The prbs bench raises hold after the last counted error and reads the result later. The checker bench case (hold, end the pattern, require lock and zero errors) is not built yet. Open.
+     - The prbs bench raises hold after the last counted error and reads the result later. The checker bench's case hold raises hold after a clean lock, ends the pattern, and requires lock and zero errors while hold is high; it passes in the whole run on the extracted core. Closed.
    * - R2-3
      - The PRBS rows could pass with errors while the checker was still acquiring, or with a late lock.
      - high
@@ -136,4 +136,4 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - A circuit slip could pass every row.
      - high
      - ``fault_testn_steering`` (the TESTN slice steered into OUTP) and ``fault_comparator_ratio`` (cross-coupled loads at twice the diode width) are patches that signoff applies to a copy, to the schematic and the layout script alike, with ``make gds`` as their build.
-     - Whole run on the extracted core: the first is caught by test_forced_low (0 in all 150 samples), the second by hysteresis (40.2 to 53.3 mV, 5 of 10 values outside). Closed. Its model half is not built (pending row fault_comparator_ratio_model).
+     - Whole run on the extracted core: the first is caught by test_forced_low (0 in all 150 samples), the second by hysteresis (40.2 to 53.3 mV, 5 of 10 values outside). Closed. A second entry, ``fault_comparator_ratio_model``, with the same patch and build, fails the own row model_hysteresis_max: the model's hysteresis reads 39.1 to 50.9 mV over the corners, 2 of 5 outside 15 to 45 mV. ``fault_testp_dead`` is listed under DR-11 and ``fault_counter_wrap`` under DR-2. Closed.

@@ -46,7 +46,10 @@ module prbs7_checker (
     assign prediction = lfsr[6] ^ lfsr[5];
     assign seeded     = (fill == 3'd7) && (lfsr != 7'd0);
     assign mismatch   = data ^ prediction;
-    assign slip       = error_pending && (block_errors == 3'd7);
+    // An error on the last bit of a block opens the next block, so it must
+    // not also count as the eighth of the old one.
+    assign slip       = error_pending && (block_errors == 3'd7)
+                        && (block_bits != 5'd31);
 
     // The compare result is registered in error_pending and counted one cycle
     // later, to keep the counter carry out of the compare path at 400 MHz.

@@ -1,0 +1,1 @@
+"""Behavioural model of the Silvar receiver and the measurements that feed it."""

@@ -11,11 +11,11 @@ Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It terminates t
                 +--> silvar_bias <-- IREF 10 uA: VBN VBP VCASN (follows VCT) VCASP VCMREF (0.625 VDD)
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `spice/`, joined in `spice/silvar_rx.spice`. The preamplifier and the comparator are drawn by `layout/core.py` (`make gds` writes their GDS to `build/layout/`), and every row below simulates their extraction. The checker is `rtl/prbs7_checker.sv`.
+Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `spice/`, joined in `spice/silvar_rx.spice`. The preamplifier and the comparator are drawn by `layout/core.py` (`make gds` writes their GDS to `build/layout/`), and every row below simulates their extraction. The checker is `rtl/prbs7_checker.sv`, with its Icarus bench and reset test in `tb/` and its OpenROAD run in `flow/`. The Python model in `model/` takes its parameters from block runs at each corner and gives the BER bathtub, and `doc/datasheet.md` is the datasheet.
 
 ## Results
 
-The extracted columns are from one whole `signoff run signoff/silvar.toml` in the work tree, with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes.
+The extracted columns are from one whole `signoff run signoff/silvar.toml` in the work tree, with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes. The model and checker rows came after that schematic run, so their schematic cells are empty. The model's rows come from the model bench, whose block runs and whole-receiver delay run simulate the extracted core too. The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its conditions and its source.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -34,8 +34,12 @@ The extracted columns are from one whole `signoff run signoff/silvar.toml` in th
 | Preamplifier headroom at the operating point | 0 mV | 61.0 mV (ss_cold, 1.35 V) | 81.0 mV | 61.3 mV (ss_cold, 1.35 V) | met |
 | CMFB phase margin | 45 deg | 49.9 deg (ff_cold) | 52.8 deg | 49.1 deg (ff_hot) | met |
 | Start-up, settling after the supply ramp | 1000 ns | 0 ns | 0 ns | 0 ns | met |
-| Model delay against transistors | 15 % | | | | pending: no model yet |
-| Checker bench, reset test, setup and hold slack, routing | 0 | | | | pending: not built yet |
+| Model delay against the extracted transistors, at the same corner | 15 % | | 4.8 % | 6.8 % (ff_cold) | met |
+| Checker bench: failed cases of 9 | 0 | | 0 | (no corners) | met |
+| Checker reset test: outputs unknown after reset | 0 | | 0 | (no corners) | met |
+| Checker setup slack at 400 MHz, 5 % derate, worst of ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | | -0.98 ns (ss_n40C_1v60) | (flow corners) | pending, four attempts recorded |
+| Checker hold slack | 0 ns | | 0.12 ns (ff_n40C_1v95) | (flow corners) | met |
+| Checker routing violations after detailed routing | 0 | | 0 | (flow) | met |
 | Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.43 mV (ff_hot) | 0.31 mV | 0.39 mV (ff_hot) | met |
 | PRBS7 errors and lock at 800 Mb/s (stretch) | 0, 1 | 0, 1 | 0, 1 | (tt only) | met |
 
@@ -51,6 +55,7 @@ The project adds rows of its own, judged in the same runs:
 | Offset sigma, 30 samples at ss_cold, ss_hot, ff_cold and ff_hot | 4 mV | 2.03 to 2.54 mV | | 1.93 (ss_cold) to 2.29 mV (ff_hot) | met |
 | Hysteresis in every one of those samples | 15 to 45 mV | 18.7 to 31.1 mV | | 17.9 (ff_hot) to 32.6 mV (ss_hot) | met |
 | Termination, differential | 90 to 125 ohm | 90.8 to 124.4 ohm | 107.2 ohm | 90.8 (ff_cold) to 124.4 ohm (ss_hot) | met |
+| Model hysteresis at the input, at each end of the common-mode range | 15 to 45 mV | | 25.5 and 26.3 mV | 18.8 (ff_hot) to 27.8 mV (ss_hot) | met |
 
 The termination is a schematic block in both columns. Two more configurations judge the views apart. `signoff/schematic.toml` holds the offset sigma from the schematic, which the specification asks for as well as the extracted one: 2.22 mV at tt and 2.22 mV at ss_hot over 30 samples (SIGNOFF PASS). `signoff/core.toml` runs DRC, LVS and extraction of the drawn cells and one row on each block alone, at tt, ss_cold and ff_hot, on the extraction (SIGNOFF PASS):
 
@@ -94,9 +99,9 @@ make typ     # draws the core, then the whole receiver at tt receiving PRBS7, bo
 make check   # builds the checker bench and the core from source and runs signoff run on every configuration in signoff/
 ```
 
-`make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make gds` draws the core, and `make layout` draws it, signs off `signoff/core.toml` (DRC, LVS, extraction and the two block rows) and runs the receiver's short benches on the extraction at tt. `make bathtub` and `make bist` are not built yet and stop with a message.
+`make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make gds` draws the core, and `make layout` draws it, signs off `signoff/core.toml` (DRC, LVS, extraction and the two block rows) and runs the receiver's short benches on the extraction at tt. `make bathtub` runs the model bench at every corner (about 2 minutes on 5 cores) and prints and plots BER against the sampling instant at 100 mV and 400 Mb/s from the model, at tt and at the worst corner, into `build/bathtub/`. `make bist` runs the checker's Icarus bench, its reset test and its OpenROAD flow (`flow/run.sh`, about 2 minutes). `make test` runs the short tests of the model's waveform code, and `make plots` redraws the pictures in `doc/` from fresh runs (about 10 minutes).
 
-The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, and a Python with KLayout's `klayout` module (`$PYTHON_EXE`, or `python3`). `.ci/run` checks for them, installs `klayout` from PyPI where the module is missing, and fails if anything else is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present `signoff/core.toml` and `signoff/schematic.toml` end in SIGNOFF PASS, and `signoff/silvar.toml` in SIGNOFF OPEN, with every open item on the pending list.
+The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present `signoff/core.toml` and `signoff/schematic.toml` end in SIGNOFF PASS, and `signoff/silvar.toml` in SIGNOFF OPEN, with every open item on the pending list.
 
 `.ci/run` on a fresh clone, with an empty HOME, took 11 min 59 s of wall time on this machine's 8 cores (82.6 CPU minutes), against the 30-minute aim of CI. The configurations run one after another: `signoff/core.toml` took 8 s, `signoff/schematic.toml` 29 s and `signoff/silvar.toml` 681 s, of which its spec check on the extracted core took 532 s and its faults check 149 s. The figures of all three equal those of the work-tree runs that the tables above quote (760, 6 and 4 values). The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 

@@ -75,3 +75,22 @@ With only the comparator extracted, the delay at ss_hot rose from 1.20 to 1.42 n
 ## The layout script in the ratio fault's copy
 
 The first build of fault_comparator_ratio's copy, with the cross-coupled rows 6.3 um tall, gave a comparator that failed DRC (met1.1, met1.6, via.4a) and LVS (one net more in the layout than in the schematic). The taller rows moved the DN contact bar above the output stage's DN gate, and the met1 that joins them was written from the bar up to the gate, which then ran backwards and left a sliver. The join now spans both points whichever lies higher, and the copy is DRC clean with LVS matched (`signoff extract` and `signoff run signoff/core.toml --only drc` in the copy).
+
+## Checker dropped lock on an error at a block boundary
+
+The checker bench's case spread_errors (errors 5 bits apart, never 8 in any 32 bits, with one on the last bit of a block) dropped lock, while the bench's model kept it. An error on the last bit of a 32-bit block opens the next block, but the slip test still added it to the old block's seven, so eight errors over 33 bits counted as a slip. We gate the slip with the block position, so that error counts in the new block alone (`make -s checker_bench`, failures = 0).
+
+## Model delay 21 % off the receiver's
+
+The first fit of the comparator's delay law took symmetric steps, from minus to plus each level, and the model then gave 1.41 ns against 1.16 ns from the whole extracted receiver at tt, 21 % off. The start level of the step moved with the level, so the large steps also paid for a deeper settled state than the receiver ever sees, and the law could not separate the two. We start every step from the preamplifier's settled output at 100 mV (its gain from the AC run, times 100 mV), step to each overdrive past the trip point, and fit t0 + q / V^n with n free. The error fell to 2.3 to 6.8 % over the five corners (model bench, one `signoff sim` a corner).
+
+## Checker setup slack at the slow cold corner
+
+The routed checker misses 400 MHz at ss_n40C_1v60 with the 5 % derate. Its worst paths run from the seed register through the prediction, the compare and the seeding and lock logic into fill and match_count. A dfrtp flop alone takes about 1.4 ns of the 2.5 ns period there (clock to Q and setup), which leaves two or three simple gates for the logic. Four attempts are recorded, each with `flow/run.sh` (stock flow, then OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95):
+
+1. The RTL as it stood before the block-boundary fix above, stock settings: -1.03 ns at ss_n40C_1v60.
+2. Synthesis kept off or3, or4, xor3, xnor3 and mux4, which slow 2.6 to 2.8 times from tt to ss_n40C_1v60 against 2.2 for most cells: -1.09 ns without that list and -0.98 ns with it (-0.63 ns at ss_100C_1v60). This is the landed flow.
+3. Synthesis mapped at the ss_n40C_1v60 library instead of tt: -1.08 ns.
+4. A restructured checker with data and hold registered at the input, the next prediction kept in a flop and the all-zero seed test replaced by a count of trailing zeros, tried in copies of the project outside it: -0.06 to -0.07 ns at ss_n40C_1v60 and +0.06 to +0.18 ns at ss_100C_1v60. Its bench and the prbs bench were not yet brought in line with its extra clock of latency, so it is not landed.
+
+Hold (0.12 ns at ff_n40C_1v95) and routing (0 violations) are met. The row stays open with -0.98 ns, the figure of the landed checker.

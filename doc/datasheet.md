@@ -1,0 +1,163 @@
+# Silvar LVDS receiver
+
+Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap. A telescopic cascode preamplifier with common-mode feedback amplifies the input about 2.5 times, and a continuous-time comparator with about 25 mV of input-referred hysteresis decides the bit. An inverter buffer drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path.
+
+```
+ PAD_P --+---------------+      +----------------+
+         | silvar_term   +----->| silvar_preamp  |==OUTP/OUTN==> silvar_comp --> silvar_buf --> OUT --> prbs7_checker
+         | 2 x 53.6 ohm  |      | telescopic     |<--VCMFB-- silvar_cmfb
+ PAD_N --+------+--------+      +----------------+
+                |VCT                 ^ TESTP, TESTN
+                +--> silvar_bias <-- IREF 10 uA
+```
+
+Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1233.8 and 582.1 um2), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB and buffer from their schematics and estimated wire between the blocks.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| PAD_P, PAD_N | in | LVDS pair from the pads, 1.05 to 1.35 V common mode, 100 mV differential or more |
+| VCT | inout | centre tap of the termination. Connect a capacitor to VSS (the benches use 10 pF). It also senses the input common mode for the preamplifier's cascode bias |
+| OUT | out | CMOS data, high when V(PAD_P) > V(PAD_N). Drives one flip-flop and its wire (the benches load it with sky130_fd_sc_hd__dfxtp_1 and 5 fF) |
+| TESTP | in | CMOS, active high: forces OUT high through the preamplifier. Low in normal operation |
+| TESTN | in | CMOS, active high: forces OUT low through the preamplifier. Low in normal operation, never high with TESTP |
+| IREF | in | 10 uA reference current into the macro, which sinks it in a diode-connected NMOS at about 0.7 V |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The checker is separate logic in sky130_fd_sc_hd, clocked by the receive clock:
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | receive bit clock, 400 MHz |
+| rst_n | in | asynchronous active-low reset, released on clk |
+| hold | in | synchronous to clk: freezes the lock flag, the count and the pending error, so a result can be read after the pattern ends |
+| data | in | OUT, sampled by the checker's first flip-flop |
+| locked | out | high once 16 predictions in a row have matched, low again after 8 errors in one block of 32 bits |
+| errors[7:0] | out | line errors since reset, saturating at 255 |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Input common mode | 1.05 | | 1.35 | V |
+| Input differential, each way | 100 | | | mV |
+| Data rate | | 400 | | Mb/s |
+| Source impedance, each pad | | 50 | | ohm |
+| IREF | | 10 | | uA |
+
+The five corners of every run are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistors and capacitors), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -20 C, low) and ff_hot (1.62 V, 85 C, low). Each corner is run at both ends of the common-mode range unless a row says otherwise.
+
+## Characteristics
+
+Min and max are over the five corners and both common modes, and typ is tt (both common modes where two values are given). The source says which view made each figure:
+
+- extracted: the whole `signoff run signoff/silvar.toml` of `make check`, with silvar_preamp and silvar_comp extracted from the GDS of `layout/core.py`;
+- schematic: the spec check of the same configuration in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic, or, for the offset sigma, `signoff run signoff/schematic.toml`;
+- model: the model bench (`model`) in the same whole run, one run a corner, from block runs on the extracted core;
+- block: `signoff run signoff/core.toml`, each drawn block alone on its extraction, at tt, ss_cold and ff_hot.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors | 254 bits at 400 Mb/s, 100 mV | | 0 | 0 | bits | extracted, every corner |
+| Checker lock at the end of the PRBS7 run | as above, lock within 40 bits | 1 | 1 | | | extracted, every corner |
+| PRBS7 bit errors at 800 Mb/s | tt only | | 0 | | bits | extracted |
+| Hysteresis, input-referred | slow triangle | 19.7 (ff_hot) | 28.1, 27.2 | 29.7 (ss_hot) | mV | extracted |
+| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 17.9 | | 32.6 | mV | extracted |
+| Hysteresis, model | comparator's own over the preamplifier's gain | 18.8 (ff_hot) | 25.5, 26.3 | 27.8 (ss_hot) | mV | model |
+| Offset sigma | 30 samples at tt | | 2.04, 2.08 | | mV | extracted |
+| Offset sigma | 30 samples at tt and ss_hot | | 2.22 | 2.22 | mV | schematic |
+| Offset sigma, other corners | 30 samples at each | 1.93 (ss_cold) | | 2.29 (ff_hot) | mV | extracted |
+| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.97 (ff_cold) | 1.16, 1.15 | 1.39 (ss_hot) | ns | extracted |
+| Propagation delay, falling | as above | 0.95 (ff_cold) | 1.14, 1.12 | 1.35 (ss_hot) | ns | extracted |
+| Propagation delay, model | as above | 0.90 (ff_cold) | 1.09 to 1.12 | 1.36 (ss_hot) | ns | model |
+| Model delay against the transistors | each edge, both common modes | 2.3 (ss_hot) | 4.8 | 6.8 (ff_cold) | % | model and extracted |
+| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 16 (ss_cold) | 54, 51 | 87 (ss_hot) | ps | extracted |
+| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2444 (ss_cold) | 2488, 2490 | | ps | model |
+| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.25 (ss_cold) | 0.31 | 0.39 (ff_hot) | mV | extracted |
+| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.683, 0.693 | | mA | extracted |
+| Termination, differential | | 90.8 (ff_cold) | 107.2 | 124.4 (ss_hot) | ohm | schematic |
+| Trip shift with TESTP, with TESTN | pads shorted | 52.9 (ss_cold) | 60.8 | 68.0 (ss_hot) | mV | extracted |
+| The same in every mismatch sample | 30 samples at tt | 54.1 | | 69.5 | mV | extracted |
+| Output common-mode move in a test state | | 2.1 (ff_cold) | 2.5 | 4.5 (ff_hot) | mV | extracted |
+| Preamplifier headroom, smallest Vds - Vdsat | operating point | 61.3 (ss_cold, 1.35 V) | 81.0, 83.4 | | mV | extracted |
+| CMFB loop phase margin | | 49.1 (ff_hot) | 52.8, 57.1 | 76.7 (ss_cold) | deg | extracted |
+| Start-up, settling after the supply ramp | VDD and IREF from zero in 1 us | | 0 | 0 | ns | extracted |
+| Preamplifier gain with its CMFB | comparator load | 1.99 (ff_hot) | 2.50 | 3.02 (ss_cold) | | block |
+| Preamplifier bandwidth | as above | 837 (ss_cold) | 968 | 1020 (ff_hot) | MHz | block |
+| Comparator's own hysteresis | alone, about VCMREF | 37.4 (ff_hot) | 64.6 | 71.1 (ss_cold) | mV | block |
+
+At the two resistor crossings that no corner holds, `make crossings` on the extracted core gives 0 errors with lock, hysteresis 20.9 to 36.8 mV and a worst delay of 1.47 ns (ss at 1.62 V and 85 C with low resistors), which is the tightest figure of the design against the specification's 1.5 ns. The README lists every bench there.
+
+## Test procedure for a production tester
+
+The test mode checks the gain path and screens a large offset with DC levels alone.
+
+1. Short PAD_P and PAD_N together and hold them at 1.2 V. Keep IREF at 10 uA and VDD in range.
+2. Raise TESTN. OUT must go low and stay low.
+3. Lower TESTN and raise TESTP. OUT must go high.
+4. Lower TESTP and raise TESTN again. OUT must go low.
+
+Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.9 to 68.0 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
+
+## The checker
+
+The checker predicts PRBS7 (x^7 + x^6 + 1) from 7 received bits, never from seven zeros, since PRBS7 has at most six zeros in a row and an all-zero seed means a dead line. It locks after 16 matching predictions and then runs from its own register, so each line error counts once. Eight errors in one block of 32 bits mean a slip rather than line errors, so lock drops and the checker seeds again without clearing the count. The count saturates at 255. Raise hold after the last bit of interest to keep lock and the count while the pattern stops.
+
+The checker does not yet meet 400 MHz at the slow cold Liberty corner: its seeding and lock logic after the compare is too deep for one cycle at ss_n40C_1v60 with the 5 % derate. It meets hold at the fast corner and routes with no violation. The failure notes record the attempts so far.
+
+| Figure | Value | Source |
+|---|---|---|
+| Self-checking bench against its model | 0 of 9 cases failed | `make -s checker_bench` in the whole run |
+| Outputs unknown after reset | 0 | `make -s checker_reset` in the whole run |
+| Setup slack, 400 MHz, 5 % derate | -0.98 ns at ss_n40C_1v60, -0.63 ns at ss_100C_1v60 (not met) | `bash flow/run.sh` in the whole run |
+| Hold slack | 0.12 ns at ff_n40C_1v95 | as above |
+| Routing violations | 0 | as above |
+
+## The model
+
+`model/` describes the receiver by the figures of its blocks, at one corner at a time. The preamplifier is one pole, tau dv/dt = A vin - v, with its gain A and tau = 1 / (2 pi f3dB) from an AC run. The comparator decides once its overdrive past the trip point, integrated by the law of its step response, reaches q:
+
+    integral of (v - vtrip)^n dt = q,   so that a step of overdrive V takes q / V^n
+
+Its output stage adds t0 and the buffer its own delay, both measured in the same runs. The law t0 + q / V^n is fitted (scipy's curve_fit) on steps of the comparator alone, from the preamplifier's settled output at 100 mV to 10, 20, 40, 80, 160 and 320 mV past each trip point. Input-referred offset and hysteresis are the comparator's own over A. Input noise is Gaussian, from .noise of the preamplifier at the comparator's input, so the comparator's own noise is left out. The data-dependent delay is the spread of the preamplifier's own crossing times over 48 bits of PRBS7 at 100 mV.
+
+BER and the bathtub come from the model alone. A bit is wrong when OUT has not yet moved to it at the sampling instant, or has already moved to the next bit. Each transition's delay is the model's delay for its edge plus each data-dependent offset in turn, with the input noise turned into crossing jitter by the slope of the preamplifier's output at the trip point.
+
+The model bench runs all its block decks through the corner's models and cells, and then simulates the whole receiver's 100 mV delay, which it compares with the model's but never fits. Its figures at each corner, both common modes:
+
+| Corner | A | f3dB (MHz) | Trip points (mV) | Law n, rise and fall | Model delay (ns) | Transistors (ns) | Error (%) | Eye at 1e-12 (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.45, 2.53 | 930, 964 | +32.1, -32.5 | 0.57, 0.59 | 1.09 to 1.12 | 1.12 to 1.16 | 4.8 | 2488 |
+| ss_cold | 2.95, 3.05 | 832, 869 | +35.4, -35.7 | 0.57, 0.59 | 1.08 to 1.15 | 1.13 to 1.15 | 4.5 | 2444 |
+| ss_hot | 2.52, 2.57 | 773, 735 | +34.8, -35.1 | 0.57, 0.59 | 1.33 to 1.36 | 1.35 to 1.39 | 2.3 | 2457 |
+| ff_cold | 2.32, 2.40 | 1186, 1189 | +27.9, -28.3 | 0.60, 0.63 | 0.90 to 0.94 | 0.95 to 0.99 | 6.8 | 2471 |
+| ff_hot | 1.96, 1.99 | 1022, 965 | +18.7, -18.7 | 0.60, 0.60 | 1.17 to 1.21 | 1.21 to 1.24 | 3.4 | 2445 |
+
+The model's data-dependent delay is under 0.4 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 2 to 48 ps, against 16 to 87 ps from the `dcd` bench on the transistors, so the model's eye can be wider than the transistors' by up to about 60 ps. The prbs bench samples OUT 2.15 ns after each input bit starts, inside the model's open eye at every corner (1.37 to 3.40 ns).
+
+![Trip points](trip_points.png)
+
+![Delay against input](delay_overdrive.png)
+
+From 20 to 100 mV the model follows the extracted receiver within 5.1 % at tt and ss_hot (1.05 V common mode). Above about 150 mV the transistors slow again, to 1.10 ns at 400 mV at tt against the model's 0.67 ns, which the linear one-pole model does not follow. The likely causes are the preamplifier's output limiting and the comparator starting from deeper in its settled state, which these runs do not separate. The model's law is fitted for 100 mV and is used there.
+
+![Bathtub](bathtub.png)
+
+`make bathtub` prints the bathtub's table at every corner and both common modes and draws tt with the worst corner, both from the model bench's runs on the extracted core. The walls of the bathtub are set by the data-dependent and duty-cycle terms, since the jitter from 0.3 to 0.4 mV of noise is under 1 ps rms. The flip-flop's own setup and hold window is not in the model.
+
+## Layout
+
+![The drawn core](core_layout.png)
+
+The preamplifier (16.2 by 76.3 um) and the comparator (15.4 by 37.7 um) are drawn by `layout/core.py` with klayout.db. Both are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS. The input pair is a common centroid with dummies, and the tail, loads and comparator pairs are interdigitated inside tap rings. No LEF is written for the cells.
+
+## Not covered
+
+- The termination, bias, CMFB and buffer are simulated from their schematics with estimated wire, and are not drawn.
+- The noise figure leaves out the comparator's own noise, and ngspice's devices are silent in transient, so noise enters the BER through the model alone.
+- The checker's layout is not checked by LVS, since the flow's `make lvs` fails as installed.
+
+The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture.
