@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The CI time had no budget for extracted runs.
      - medium
      - Hold CI to 30 minutes on 8 cores, record each configuration's wall time, and shorten a bench that overruns.
-     - ``.ci/run`` on a fresh clone with both cells drawn: 11 min 59 s of wall time, 82.6 CPU minutes on 8 cores. signoff/core.toml took 8 s, signoff/schematic.toml 29 s and signoff/silvar.toml 681 s (spec check on the extracted core 532 s, faults check 149 s); ``make check`` prints each configuration's time. Before the core was drawn the run took 6 min 14 s, of which the spec check 299 s. ``testmode`` was shortened from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length; at tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one. The model and the checker's flow are still to come. Open until they are added.
+     - ``.ci/run`` on a fresh clone with both cells drawn, the model and the checker's flow: 28 min 51 s of wall time on 8 cores, with other jobs using two to three cores beside it. signoff/core.toml took 11 s, signoff/schematic.toml 32 s and signoff/silvar.toml 1684 s (spec check 898 s, faults check 785 s); ``make check`` prints each configuration's time. ``make check`` on a copy of the same tree took 21 min 36 s and 112 CPU minutes (spec 631 s, faults 638 s). Before the model and flow, a clean clone took 11 min 59 s (spec 532 s, faults 149 s), and before the core was drawn 6 min 14 s. The model bench runs its block decks one after another, about 2 minutes a corner, and the five faults now take longer than the spec check. ``testmode`` was shortened earlier from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length; at tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one. Under 30 minutes, with little room left: the faults check is the first place to shorten. Closed.
    * - DR-16
      - Wire estimates between blocks sat inside the cells to be drawn.
      - medium

@@ -103,7 +103,7 @@ make check   # builds the checker bench and the core from source and runs signof
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present `signoff/core.toml` and `signoff/schematic.toml` end in SIGNOFF PASS, and `signoff/silvar.toml` in SIGNOFF OPEN, with every open item on the pending list.
 
-`.ci/run` on a fresh clone, with an empty HOME, took 11 min 59 s of wall time on this machine's 8 cores (82.6 CPU minutes), against the 30-minute aim of CI. The configurations run one after another: `signoff/core.toml` took 8 s, `signoff/schematic.toml` 29 s and `signoff/silvar.toml` 681 s, of which its spec check on the extracted core took 532 s and its faults check 149 s. The figures of all three equal those of the work-tree runs that the tables above quote (760, 6 and 4 values). The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
+`.ci/run` on a fresh clone, with an empty HOME, took 28 min 51 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, while other jobs used two to three of the cores beside it. The configurations run one after another: `signoff/core.toml` took 11 s, `signoff/schematic.toml` 32 s and `signoff/silvar.toml` 1684 s, of which its spec check on the extracted core took 898 s and its faults check 785 s. A run of `make check` on a copy of the same tree, with one such job beside it for part of the time, took 21 min 36 s (112 CPU minutes): 5 s, 20 s and 1269 s (spec 631 s, faults 638 s). The figures of all three configurations equal those of that run, which the tables above and the datasheet quote (780, 6 and 4 values). The faults check is the longest part, because fault_testn_steering and fault_testp_dead each run test mode in 30 samples at five corners, and fault_comparator_ratio_model runs the model bench at five corners. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 
