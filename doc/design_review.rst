@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The checker's compare, count and carry did not fit 2.5 ns at the slow corners.
      - medium
      - Registered error bit ahead of the counter; both slow Liberty files in the flow.
-     - The error bit is registered in the RTL, and ``checker_flow`` (``flow/run.sh``) times the routed checker at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with the 5 % derate. In the whole run setup slack is -0.98 ns at ss_n40C_1v60 and -0.63 ns at ss_100C_1v60, hold slack 0.12 ns at ff_n40C_1v95, and routing leaves 0 violations. The seeding and lock logic after the compare is still too deep for one cycle at the slow corners, and four attempts are in the failure notes. Open: checker_setup_slack is on the pending list.
+     - The error bit is registered in the RTL, and ``checker_flow`` (``flow/run.sh``) times the routed checker at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with the 5 % derate. The first checker missed setup by 0.98 ns at ss_n40C_1v60, because the seeding and lock logic after the compare was still too deep. With data and hold registered at the input, the prediction in a flop and the lock, block and counter decisions worked out a clock ahead (failure notes), the whole run gives setup slack 0.11 ns at ss_n40C_1v60 and 0.12 ns at ss_100C_1v60, hold slack 0.14 ns at ff_n40C_1v95 and 0 routing violations. ``checker_bench`` counts each line error once, three clocks after the bit is sampled, and lock follows two clocks after. Closed.
    * - DR-6
      - The delay budget left no room for extraction or the cold slow corner.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The CI time had no budget for extracted runs.
      - medium
      - Hold CI to 30 minutes on 8 cores, record each configuration's wall time, and shorten a bench that overruns.
-     - ``.ci/run`` on a fresh clone with both cells drawn, the model and the checker's flow: 28 min 51 s of wall time on 8 cores, with other jobs using two to three cores beside it. signoff/core.toml took 11 s, signoff/schematic.toml 32 s and signoff/silvar.toml 1684 s (spec check 898 s, faults check 785 s); ``make check`` prints each configuration's time. ``make check`` on a copy of the same tree took 21 min 36 s and 112 CPU minutes (spec 631 s, faults 638 s). Before the model and flow, a clean clone took 11 min 59 s (spec 532 s, faults 149 s), and before the core was drawn 6 min 14 s. The model bench runs its block decks one after another, about 2 minutes a corner, and the five faults now take longer than the spec check. ``testmode`` was shortened earlier from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length; at tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one. Under 30 minutes, with little room left: the faults check is the first place to shorten. Closed.
+     - ``.ci/run`` on a fresh clone of the final tree, with both cells drawn, the model and the checker's flow: 22 min 1 s of wall time on 8 cores. signoff/core.toml took 9 s, signoff/schematic.toml 24 s and signoff/silvar.toml 1285 s (spec check 664 s, faults check 620 s); ``make check`` prints each configuration's time. An earlier clean clone took 28 min 51 s with other jobs using two to three cores beside it, and ``make check`` on a copy took 21 min 36 s and 112 CPU minutes. Before the model and flow, a clean clone took 11 min 59 s (spec 532 s, faults 149 s), and before the core was drawn 6 min 14 s. The model bench runs its block decks one after another, about 2 minutes a corner, and the five faults take about as long as the spec check. ``testmode`` was shortened earlier from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length; at tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one. Under 30 minutes; the faults check is the first place to shorten. Closed.
    * - DR-16
      - Wire estimates between blocks sat inside the cells to be drawn.
      - medium

@@ -8,6 +8,10 @@ export SYNTH_HDL_FRONTEND = slang
 # Yosys's own abc pass turns the counters into slow ripple chains on sky130hd
 export SYNTH_ARGS = -noabc
 
+# The platform's half adders are placed before abc runs, and their sum output
+# takes 0.6 ns at ss_n40C_1v60, so the counters are left to abc as gates.
+export ADDER_MAP_FILE =
+
 # Timing corners
 SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 

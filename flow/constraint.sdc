@@ -16,11 +16,18 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 # Port budgets, from the mean clock arrival at the registers
 set outside [at_mean_arrival clk]
 
-# hold and data are launched by clk registers next to the checker, whose clock
-# to Q is up to 0.66 ns at ss_n40C_1v60 and 0.17 ns at ff_n40C_1v95, plus a
-# short wire.
-set_input_delay {*}$outside -max 0.8 [get_ports {hold data}]
-set_input_delay {*}$outside -min 0.15 [get_ports {hold data}]
+# data is the receiver's output and drives only data_in, the checker's first
+# flip-flop. OUT moves 0.95 to 1.39 ns after each input bit starts over the
+# corners, with up to 87 ps of duty-cycle distortion, so clk can be placed for
+# every edge to fall inside this 0.65 ns window.
+set_input_delay {*}$outside -max 0.8 [get_ports data]
+set_input_delay {*}$outside -min 0.15 [get_ports data]
+
+# hold is launched by a clk register next to the checker, whose clock to Q is
+# up to 0.66 ns at ss_n40C_1v60 and 0.17 ns at ff_n40C_1v95, plus a short
+# wire. It drives only take, the checker's own flip-flop for it.
+set_input_delay {*}$outside -max 0.8 [get_ports hold]
+set_input_delay {*}$outside -min 0.15 [get_ports hold]
 
 # rst_n has no phase relation to clk, so it gets a nominal zero arrival and
 # the bound below instead of a budget.

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module checker_model (
+module checker_model #(
+    parameter int LATENCY = 0
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       hold,
@@ -14,6 +16,8 @@ module checker_model (
     // Nothing fixes where the 32-bit blocks start, so the model takes the
     // RTL's phase. The first block ends 30 bits after lock.
     localparam int BLOCK_PHASE = 2;
+
+    localparam int SYNC_EDGES = 2;
 
     typedef enum {SEEDING, PREDICTING, LOCKED} mode_t;
 
@@ -28,6 +32,8 @@ module checker_model (
     int    block;
     int    block_errors;
     int    count;
+    bit    line_delay[$];
+    bit    hold_delay[$];
 
     assign locked = mode == LOCKED;
     assign errors = count[7:0];
@@ -130,10 +136,22 @@ module checker_model (
             block         = 0;
             block_errors  = 0;
             count         = 0;
-        end else if (release_edges < 2) begin
-            release_edges++;
-        end else if (!hold) begin
-            step(data);
+            line_delay.delete();
+            hold_delay.delete();
+        end else begin
+            // The checker's outputs trail this model's by LATENCY clocks.
+            // Reset clears them at once, so the delay is on the inputs.
+            line_delay.push_back(data);
+            hold_delay.push_back(hold);
+            if (line_delay.size() > LATENCY + 1) begin
+                void'(line_delay.pop_front());
+                void'(hold_delay.pop_front());
+            end
+
+            if (release_edges < SYNC_EDGES + LATENCY)
+                release_edges++;
+            else if (!hold_delay[0])
+                step(line_delay[0]);
         end
     end
 
@@ -144,6 +162,7 @@ module checker_bench;
     localparam int LOCK_LIMIT = 40;
     localparam int SYNC_EDGES = 2;
     localparam int LOCK_WAIT  = 100;
+    localparam int LATENCY    = 2;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -163,7 +182,7 @@ module checker_bench;
         .errors (errors)
     );
 
-    checker_model model (
+    checker_model #(.LATENCY(LATENCY)) model (
         .clk    (clk),
         .rst_n  (rst_n),
         .hold   (hold),
@@ -258,8 +277,8 @@ module checker_bench;
         end
     endtask
 
-    // Bits sent until lock is seen, or -1. The bit sent with the last one is
-    // the first that the locked checker compares.
+    // Bits sent until lock is seen, or -1. The bit sent LATENCY bits before
+    // the last one is the first that the locked checker compares.
     task automatic lock_on_prbs(output int bits);
         bits = -1;
         for (int sent = 1; sent <= LOCK_WAIT; sent++) begin
@@ -286,7 +305,7 @@ module checker_bench;
         // Clean line
         start_case("clean_lock", 7'h5a);
         lock_on_prbs(bits);
-        check(bits >= 0 && bits - SYNC_EDGES <= LOCK_LIMIT,
+        check(bits >= 0 && bits - SYNC_EDGES - LATENCY <= LOCK_LIMIT,
               $sformatf("no lock within %0d bits", LOCK_LIMIT));
         repeat (200) begin
             send_prbs();
@@ -294,7 +313,7 @@ module checker_bench;
         end
         end_case();
 
-        // Single errors, each counted one bit after it arrives
+        // Single errors, each counted LATENCY + 1 bits after it arrives
         start_case("single_errors", 7'h13);
         lock_on_prbs(bits);
         check(bits >= 0, "no lock");
@@ -303,10 +322,13 @@ module checker_bench;
                 send_prbs();
             previous = errors;
             send_prbs(1);
+            repeat (LATENCY + 1) begin
+                send_prbs();
+                check(errors === previous, "error counted early");
+            end
             send_prbs();
-            check(errors === previous, "error counted on its own bit");
-            send_prbs();
-            check(errors === previous + 8'd1, "error not counted once, one bit later");
+            check(errors === previous + 8'd1,
+                  $sformatf("error not counted once, %0d bits later", LATENCY + 1));
             check(locked === 1'b1, "lock lost on a single error");
         end
         repeat (40)
@@ -323,7 +345,7 @@ module checker_bench;
         repeat (8)
             send_prbs(1);
         dropped = 0;
-        for (int wait_bits = 0; wait_bits < 4 && !dropped; wait_bits++) begin
+        for (int wait_bits = 0; wait_bits < 4 + LATENCY && !dropped; wait_bits++) begin
             send_prbs();
             dropped = locked === 1'b0;
         end
@@ -382,7 +404,7 @@ module checker_bench;
             send_prbs(1);
             check(locked === 1'b1, "lock lost at two errors a block");
         end
-        repeat (4)
+        repeat (4 + LATENCY)
             send_prbs();
         check(errors === 8'd255, $sformatf("errors read %0d after 300", errors));
         end_case();
@@ -396,7 +418,7 @@ module checker_bench;
                 send_prbs();
             send_prbs(1);
         end
-        repeat (4)
+        repeat (4 + LATENCY)
             send_prbs();
         check(locked === 1'b1 && errors === 8'd5, "no lock or count before the reset");
         @(posedge clk);
@@ -406,7 +428,8 @@ module checker_bench;
             send_prbs();
         rst_n = 1'b1;
         lock_on_prbs(bits);
-        check(bits >= 0 && bits - SYNC_EDGES <= LOCK_LIMIT, "no lock again after the reset");
+        check(bits >= 0 && bits - SYNC_EDGES - LATENCY <= LOCK_LIMIT,
+              "no lock again after the reset");
         repeat (100) begin
             send_prbs();
             check(locked === 1'b1 && errors === 8'd0, "lock lost or errors counted after the reset");
@@ -443,7 +466,7 @@ module checker_bench;
         lock_on_prbs(bits);
         check(bits >= 0, "no lock");
         for (int position = 1; position <= 160; position++) begin
-            send_prbs(spread_error(position));
+            send_prbs(spread_error(position + LATENCY));
             check(locked === 1'b1, "lock lost with at most 7 errors in any 32 bits");
         end
         check(errors === 8'd8, $sformatf("errors read %0d after 8", errors));

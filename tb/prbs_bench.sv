@@ -9,6 +9,7 @@ module prbs_bench #(
     parameter int         COUNT        = 254,
     parameter int         LOCK_LIMIT   = 40,
     parameter int         LATENCY      = 1,
+    parameter int         CHECK_DELAY  = 3,
     parameter int         RESET_CYCLES = 4,
     parameter logic [6:0] SEED         = 7'h7f
 ) (
@@ -49,7 +50,8 @@ module prbs_bench #(
 
     // Monitor
     // The received stream starts at the first rx_clk edge after reset is
-    // released. Global edge n carries source bit n - LATENCY.
+    // released. Global edge n carries source bit n - LATENCY. The checker's
+    // outputs follow the bit on rx_data at edge n from edge n + CHECK_DELAY.
     int         cycle = 0;
     int         stream_bit;
     logic [6:0] model_state = SEED;
@@ -81,10 +83,10 @@ module prbs_bench #(
             if (cycle >= LATENCY)
                 model_state <= {model_state[5:0], expected};
 
-            // A lock flag seen now was set by the previous bit
-            if (stream_bit >= 1 && lock && !first_lock_seen) begin
+            // A lock flag seen now was set by bit stream_bit - CHECK_DELAY
+            if (stream_bit >= CHECK_DELAY && lock && !first_lock_seen) begin
                 first_lock_seen <= 1'b1;
-                first_lock_late <= stream_bit - 1 > LOCK_LIMIT;
+                first_lock_late <= stream_bit - CHECK_DELAY > LOCK_LIMIT;
             end
 
             // Lead-in
@@ -97,11 +99,14 @@ module prbs_bench #(
                     && rx_data != previous_data)
                 transitions <= transitions + 9'd1;
 
-            if (stream_bit >= LEAD && !lock)
+            // The flag seen now is the lock state under which the checker
+            // compared bit stream_bit - CHECK_DELAY + 1
+            if (stream_bit >= LEAD + CHECK_DELAY - 1 && !lock)
                 lock_dropped <= 1'b1;
 
-            // The error of the last counted bit reaches the counter on edge
-            // LEAD + COUNT, so hold is raised there and acts from the next edge.
+            // hold enters the checker through the same input flop as rx_data,
+            // so hold raised on edge LEAD + COUNT stops it after the last
+            // counted bit, and that bit's error still reaches the counter.
             if (stream_bit == LEAD + COUNT)
                 hold <= 1'b1;
         end

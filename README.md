@@ -37,8 +37,8 @@ The extracted columns are from one whole `signoff run signoff/silvar.toml` in th
 | Model delay against the extracted transistors, at the same corner | 15 % | | 4.8 % | 6.8 % (ff_cold) | met |
 | Checker bench: failed cases of 9 | 0 | | 0 | (no corners) | met |
 | Checker reset test: outputs unknown after reset | 0 | | 0 | (no corners) | met |
-| Checker setup slack at 400 MHz, 5 % derate, worst of ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | | -0.98 ns (ss_n40C_1v60) | (flow corners) | pending, four attempts recorded |
-| Checker hold slack | 0 ns | | 0.12 ns (ff_n40C_1v95) | (flow corners) | met |
+| Checker setup slack at 400 MHz, 5 % derate, worst of ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | | 0.11 ns (ss_n40C_1v60) | (flow corners) | met |
+| Checker hold slack | 0 ns | | 0.14 ns (ff_n40C_1v95) | (flow corners) | met |
 | Checker routing violations after detailed routing | 0 | | 0 | (flow) | met |
 | Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.43 mV (ff_hot) | 0.31 mV | 0.39 mV (ff_hot) | met |
 | PRBS7 errors and lock at 800 Mb/s (stretch) | 0, 1 | 0, 1 | 0, 1 | (tt only) | met |
@@ -101,9 +101,9 @@ make check   # builds the checker bench and the core from source and runs signof
 
 `make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make gds` draws the core, and `make layout` draws it, signs off `signoff/core.toml` (DRC, LVS, extraction and the two block rows) and runs the receiver's short benches on the extraction at tt. `make bathtub` runs the model bench at every corner (about 2 minutes on 5 cores) and prints and plots BER against the sampling instant at 100 mV and 400 Mb/s from the model, at tt and at the worst corner, into `build/bathtub/`. `make bist` runs the checker's Icarus bench, its reset test and its OpenROAD flow (`flow/run.sh`, about 2 minutes). `make test` runs the short tests of the model's waveform code, and `make plots` redraws the pictures in `doc/` from fresh runs (about 10 minutes).
 
-The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present `signoff/core.toml` and `signoff/schematic.toml` end in SIGNOFF PASS, and `signoff/silvar.toml` in SIGNOFF OPEN, with every open item on the pending list.
+The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list is empty.
 
-`.ci/run` on a fresh clone, with an empty HOME, took 28 min 51 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, while other jobs used two to three of the cores beside it. The configurations run one after another: `signoff/core.toml` took 11 s, `signoff/schematic.toml` 32 s and `signoff/silvar.toml` 1684 s, of which its spec check on the extracted core took 898 s and its faults check 785 s. A run of `make check` on a copy of the same tree, with one such job beside it for part of the time, took 21 min 36 s (112 CPU minutes): 5 s, 20 s and 1269 s (spec 631 s, faults 638 s). The figures of all three configurations equal those of that run, which the tables above and the datasheet quote (780, 6 and 4 values). The faults check is the longest part, because fault_testn_steering and fault_testp_dead each run test mode in 30 samples at five corners, and fault_comparator_ratio_model runs the model bench at five corners. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
+`.ci/run` on a fresh clone of the final tree, with an empty HOME, took 22 min 1 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 9 s, `signoff/schematic.toml` 24 s and `signoff/silvar.toml` 1285 s, of which its spec check on the extracted core took 664 s and its faults check 620 s. Its 780, 6 and 4 values equal those that the tables above and the datasheet quote, which came from a `make check` on a copy of the tree before the checker's timing was closed (21 min 36 s, 112 CPU minutes), except the checker's setup and hold slack, which are from the final run. An earlier clean-clone run of that tree took 28 min 51 s while other jobs used two to three of the cores beside it. The faults check is the longest part, because fault_testn_steering and fault_testp_dead each run test mode in 30 samples at five corners, and fault_comparator_ratio_model runs the model bench at five corners. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 

@@ -106,14 +106,14 @@ Each pin steers a slice of one preamplifier load into the other output, so its c
 
 The checker predicts PRBS7 (x^7 + x^6 + 1) from 7 received bits, never from seven zeros, since PRBS7 has at most six zeros in a row and an all-zero seed means a dead line. It locks after 16 matching predictions and then runs from its own register, so each line error counts once. Eight errors in one block of 32 bits mean a slip rather than line errors, so lock drops and the checker seeds again without clearing the count. The count saturates at 255. Raise hold after the last bit of interest to keep lock and the count while the pattern stops.
 
-The checker does not yet meet 400 MHz at the slow cold Liberty corner: its seeding and lock logic after the compare is too deep for one cycle at ss_n40C_1v60 with the 5 % derate. It meets hold at the fast corner and routes with no violation. The failure notes record the attempts so far.
+The checker registers data and hold as they enter, compares each bit on the next clock and decides it on the one after. locked therefore changes two clocks after the bit that sets it is sampled, and errors three clocks after. It meets 400 MHz at both slow Liberty corners with the 5 % derate.
 
 | Figure | Value | Source |
 |---|---|---|
 | Self-checking bench against its model | 0 of 9 cases failed | `make -s checker_bench` in the whole run |
 | Outputs unknown after reset | 0 | `make -s checker_reset` in the whole run |
-| Setup slack, 400 MHz, 5 % derate | -0.98 ns at ss_n40C_1v60, -0.63 ns at ss_100C_1v60 (not met) | `bash flow/run.sh` in the whole run |
-| Hold slack | 0.12 ns at ff_n40C_1v95 | as above |
+| Setup slack, 400 MHz, 5 % derate | 0.11 ns at ss_n40C_1v60, 0.12 ns at ss_100C_1v60 | `bash flow/run.sh` in the whole run |
+| Hold slack | 0.14 ns at ff_n40C_1v95 | as above |
 | Routing violations | 0 | as above |
 
 ## The model
@@ -159,5 +159,7 @@ The preamplifier (16.2 by 76.3 um) and the comparator (15.4 by 37.7 um) are draw
 - The termination, bias, CMFB and buffer are simulated from their schematics with estimated wire, and are not drawn.
 - The noise figure leaves out the comparator's own noise, and ngspice's devices are silent in transient, so noise enters the BER through the model alone.
 - The checker's layout is not checked by LVS, since the flow's `make lvs` fails as installed.
+- The checker bench has no case for an error right after a block boundary that follows a block of seven errors, and none for the block counters during hold. A random comparison of the checker against its earlier RTL delayed by two clocks (3 million clocks with holds, resets and slips, run outside the project) found no difference, but it is not a bench of the project.
+- In the prbs bench the transistor-level dfxtp_1 that OUT drives stands for the checker's first flip-flop, and the checker RTL behind it has its own input flop, so the co-simulation has one flop more than the chip. It only adds a clock of latency, which the bench allows for.
 
 The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture.

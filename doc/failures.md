@@ -86,11 +86,12 @@ The first fit of the comparator's delay law took symmetric steps, from minus to 
 
 ## Checker setup slack at the slow cold corner
 
-The routed checker misses 400 MHz at ss_n40C_1v60 with the 5 % derate. Its worst paths run from the seed register through the prediction, the compare and the seeding and lock logic into fill and match_count. A dfrtp flop alone takes about 1.4 ns of the 2.5 ns period there (clock to Q and setup), which leaves two or three simple gates for the logic. Four attempts are recorded, each with `flow/run.sh` (stock flow, then OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95):
+The first routed checker missed 400 MHz at ss_n40C_1v60 with the 5 % derate. Its worst paths ran from the seed register through the prediction, the compare and the seeding and lock logic into the seed counter and the match counter. A dfrtp flop alone takes about 1.4 ns of the 2.5 ns period there (clock to Q and setup), which leaves two or three simple gates for the logic. Each attempt was timed with `flow/run.sh` (stock flow, then OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95):
 
 1. The RTL as it stood before the block-boundary fix above, stock settings: -1.03 ns at ss_n40C_1v60.
-2. Synthesis kept off or3, or4, xor3, xnor3 and mux4, which slow 2.6 to 2.8 times from tt to ss_n40C_1v60 against 2.2 for most cells: -1.09 ns without that list and -0.98 ns with it (-0.63 ns at ss_100C_1v60). This is the landed flow.
+2. Synthesis kept off or3, or4, xor3, xnor3 and mux4, which slow 2.6 to 2.8 times from tt to ss_n40C_1v60 against 2.2 for most cells: -0.98 ns (-0.63 ns at ss_100C_1v60).
 3. Synthesis mapped at the ss_n40C_1v60 library instead of tt: -1.08 ns.
-4. A restructured checker with data and hold registered at the input, the next prediction kept in a flop and the all-zero seed test replaced by a count of trailing zeros, tried in copies of the project outside it: -0.06 to -0.07 ns at ss_n40C_1v60 and +0.06 to +0.18 ns at ss_100C_1v60. Its bench and the prbs bench were not yet brought in line with its extra clock of latency, so it is not landed.
+4. Data and hold registered at the input, the next prediction kept in a flop, and the all-zero seed test replaced by a flag kept with the register: -0.06 to -0.07 ns at ss_n40C_1v60.
+5. As 4, with the seed count as a shift register, the lock taken at the end of the first block so that the match counter goes, the seventh error of a block and the counter's increment and saturation worked out a clock ahead, and the platform's half adders left out of synthesis (their sum output alone takes 0.6 ns at ss_n40C_1v60): +0.11 ns at ss_n40C_1v60, +0.12 ns at ss_100C_1v60, hold +0.14 ns at ff_n40C_1v95, 0 routing violations.
 
-Hold (0.12 ns at ff_n40C_1v95) and routing (0 violations) are met. The row stays open with -0.98 ns, the figure of the landed checker.
+The checker's outputs now follow data and hold two clocks later than before. The checker bench's model takes the same two clocks on its inputs and is otherwise unchanged, and every case still passes.
