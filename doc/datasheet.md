@@ -1,6 +1,6 @@
 # Silvar LVDS receiver
 
-Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap. A telescopic cascode preamplifier with common-mode feedback amplifies the input about 2.5 times, and a continuous-time comparator with about 25 mV of input-referred hysteresis decides the bit. An inverter buffer drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path.
+Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.5 times, and a continuous-time comparator with 27 to 28 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). An inverter buffer drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path.
 
 ```
  PAD_P --+---------------+      +----------------+
@@ -11,7 +11,7 @@ Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the 
                 +--> silvar_bias <-- IREF 10 uA
 ```
 
-Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1233.8 and 582.1 um2), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB and buffer from their schematics and estimated wire between the blocks.
+Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1233.8 and 582.1 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB and buffer from their schematics and estimated wire between the blocks.
 
 ## Pins
 
