@@ -67,6 +67,9 @@ corners: tb gds
 mc: tb gds
 	$(SIGNOFF) sim signoff/silvar.toml trip --corner tt --samples 30
 	$(SIGNOFF) sim signoff/silvar.toml testmode --corner tt --samples 30
+	$(SIGNOFF) sim signoff/silvar.toml headroom --corner ss_hot --samples 30
+	$(SIGNOFF) sim signoff/silvar.toml headroom --corner ff_hot --samples 30
+	$(SIGNOFF) sim signoff/silvar.toml delay --corner ss_hot --samples 30
 
 # the drawn core: DRC, LVS and its own rows, then the short benches of the
 # receiver on its extraction at tt
@@ -94,3 +97,4 @@ crossings: tb gds
 			$(SIGNOFF) sim signoff/hand/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done
+	$(SIGNOFF) sim signoff/hand/crossings.toml delay --corner ss_hot_res_low --samples 30

@@ -17,7 +17,7 @@ iref vdd vbn dc 10u
 xterm padp padn vct 0 silvar_term
 xbias vbn vct vbp vcasn vcasp vcmref vdd 0 silvar_bias
 xpa padp padn outp outn gates vbn vbp vcasn vcasp 0 0 vdd 0 silvar_preamp
-xcm outp outn vcmref amp vbn vdd 0 silvar_cmfb
+xcm outp outn vcmref amp vbn vbp vdd 0 silvar_cmfb
 xcmp outp outn dec vbn vdd 0 silvar_comp
 xbuf dec out vdd 0 silvar_buf
 cwcm amp 0 15f

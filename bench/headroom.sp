@@ -49,13 +49,42 @@ xpa_m7a pa_m7a_d pa_m7a_g pa_m7a_s pa_m7a_b sky130_fd_pr__pfet_01v8 w=13 l=0.5 a
 xt_pa_m8a xrx.xpa.ap xrx.vbp vdd vdd pa_m8a_d pa_m8a_g pa_m8a_s pa_m8a_b terminals
 xpa_m8a pa_m8a_d pa_m8a_g pa_m8a_s pa_m8a_b sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xt_pa_m7b xrx.xpa.an xrx.vcmfb vdd vdd pa_m7b_d pa_m7b_g pa_m7b_s pa_m7b_b terminals
-xpa_m7b pa_m7b_d pa_m7b_g pa_m7b_s pa_m7b_b sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
+xpa_m7b pa_m7b_d pa_m7b_g pa_m7b_s pa_m7b_b sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
 xt_pa_m8b xrx.xpa.ap xrx.vcmfb vdd vdd pa_m8b_d pa_m8b_g pa_m8b_s pa_m8b_b terminals
-xpa_m8b pa_m8b_d pa_m8b_g pa_m8b_s pa_m8b_b sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
+xpa_m8b pa_m8b_d pa_m8b_g pa_m8b_s pa_m8b_b sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
 xt_pa_m7s xrx.xpa.sn xrx.vbp vdd vdd pa_m7s_d pa_m7s_g pa_m7s_s pa_m7s_b terminals
 xpa_m7s pa_m7s_d pa_m7s_g pa_m7s_s pa_m7s_b sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6
 xt_pa_m8s xrx.xpa.sp xrx.vbp vdd vdd pa_m8s_d pa_m8s_g pa_m8s_s pa_m8s_b terminals
 xpa_m8s pa_m8s_d pa_m8s_g pa_m8s_s pa_m8s_b sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6
+
+* bias and CMFB devices whose saturation the design relies on; the diodes are
+* left out
+xt_bi_sbp xrx.vbp iref 0 0 bi_sbp_d bi_sbp_g bi_sbp_s bi_sbp_b terminals
+xbi_sbp bi_sbp_d bi_sbp_g bi_sbp_s bi_sbp_b sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt_bi_m7r xrx.xbias.ar xrx.vbp vdd vdd bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b terminals
+xbi_m7r bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xt_bi_m5r xrx.vbp xrx.vcasp xrx.xbias.ar vdd bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b terminals
+xbi_m5r bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt_bi_scp xrx.vcasp iref 0 0 bi_scp_d bi_scp_g bi_scp_s bi_scp_b terminals
+xbi_scp bi_scp_d bi_scp_g bi_scp_s bi_scp_b sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xt_bi_sbr xrx.xbias.vbr iref 0 0 bi_sbr_d bi_sbr_g bi_sbr_s bi_sbr_b terminals
+xbi_sbr bi_sbr_d bi_sbr_g bi_sbr_s bi_sbr_b sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt_bi_spc xrx.vcasn xrx.xbias.vbr vdd vdd bi_spc_d bi_spc_g bi_spc_s bi_spc_b terminals
+xbi_spc bi_spc_d bi_spc_g bi_spc_s bi_spc_b sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xt_bi_m1r vdd vct xrx.xbias.fr 0 bi_m1r_d bi_m1r_g bi_m1r_s bi_m1r_b terminals
+xbi_m1r bi_m1r_d bi_m1r_g bi_m1r_s bi_m1r_b sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xt_bi_sfr xrx.xbias.fr iref 0 0 bi_sfr_d bi_sfr_g bi_sfr_s bi_sfr_b terminals
+xbi_sfr bi_sfr_d bi_sfr_g bi_sfr_s bi_sfr_b sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt_cm_mt xrx.xcm.ct iref 0 0 cm_mt_d cm_mt_g cm_mt_s cm_mt_b terminals
+xcm_mt cm_mt_d cm_mt_g cm_mt_s cm_mt_b sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt_cm_ma xrx.xcm.my xrx.xcm.sense xrx.xcm.ct 0 cm_ma_d cm_ma_g cm_ma_s cm_ma_b terminals
+xcm_ma cm_ma_d cm_ma_g cm_ma_s cm_ma_b sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xt_cm_mb xrx.vcmfb xrx.vcmref xrx.xcm.ct 0 cm_mb_d cm_mb_g cm_mb_s cm_mb_b terminals
+xcm_mb cm_mb_d cm_mb_g cm_mb_s cm_mb_b sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xt_cm_sx xrx.vcmfb xrx.vbp vdd vdd cm_sx_d cm_sx_g cm_sx_s cm_sx_b terminals
+xcm_sx cm_sx_d cm_sx_g cm_sx_s cm_sx_b sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xt_cm_sy xrx.xcm.my xrx.vbp vdd vdd cm_sy_d cm_sy_g cm_sy_s cm_sy_b terminals
+xcm_sy cm_sy_d cm_sy_g cm_sy_s cm_sy_b sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * comparator pair and split tail
 xt_cmp_m5a xrx.xcmp.sa iref 0 0 cmp_m5a_d cmp_m5a_g cmp_m5a_s cmp_m5a_b terminals
@@ -70,8 +99,9 @@ xcmp_m2 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0
 .control
 set num_threads=1
 
-* copies by group, each with its kit model
-set stack = ( pa_m9:nfet_01v8 pa_m1:nfet_01v8 pa_m2:nfet_01v8 pa_m3:nfet_01v8_lvt pa_m4:nfet_01v8_lvt pa_m5:pfet_01v8_lvt pa_m6:pfet_01v8_lvt pa_m7a:pfet_01v8 pa_m8a:pfet_01v8 pa_m7b:pfet_01v8 pa_m8b:pfet_01v8 pa_m7s:pfet_01v8 pa_m8s:pfet_01v8 )
+* copies by group, each with its kit model; the stack group holds the bias
+* and CMFB devices too, so the zero-input margin covers them
+set stack = ( pa_m9:nfet_01v8 pa_m1:nfet_01v8 pa_m2:nfet_01v8 pa_m3:nfet_01v8_lvt pa_m4:nfet_01v8_lvt pa_m5:pfet_01v8_lvt pa_m6:pfet_01v8_lvt pa_m7a:pfet_01v8 pa_m8a:pfet_01v8 pa_m7b:pfet_01v8_lvt pa_m8b:pfet_01v8_lvt pa_m7s:pfet_01v8 pa_m8s:pfet_01v8 bi_sbp:nfet_01v8 bi_m7r:pfet_01v8 bi_m5r:pfet_01v8_lvt bi_scp:nfet_01v8 bi_sbr:nfet_01v8 bi_spc:pfet_01v8 bi_m1r:nfet_01v8 bi_sfr:nfet_01v8 cm_mt:nfet_01v8 cm_ma:nfet_01v8_lvt cm_mb:nfet_01v8_lvt cm_sx:pfet_01v8 cm_sy:pfet_01v8 )
 set comparator = ( cmp_m5a:nfet_01v8 cmp_m5b:nfet_01v8 cmp_m1:nfet_01v8_lvt cmp_m2:nfet_01v8_lvt )
 
 let zero_worst = 10

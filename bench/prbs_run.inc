@@ -31,9 +31,12 @@ xsample rxclk out 0 0 vddc vddc rxq sky130_fd_sc_hd__dfxtp_1
 aread [lock_d done_d ok_d e7 e6 e5 e4 e3 e2 e1 e0 l7 l6 l5 l4 l3 l2 l1 l0 t8 t7 t6 t5 t4 t3 t2 t1 t0] [vlock vdone vok ve7 ve6 ve5 ve4 ve3 ve2 ve1 ve0 vl7 vl6 vl5 vl4 vl3 vl2 vl1 vl0 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0] readout
 .model readout dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p
 
+.csparam half={vdd/2}
+.csparam stuck={stuck}
+
 .control
 set num_threads=1
-save vdone vok ve7 ve6 ve5 ve4 ve3 ve2 ve1 ve0 vl7 vl6 vl5 vl4 vl3 vl2 vl1 vl0 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 i(vdd) padp padn
+save vdone vok ve7 ve6 ve5 ve4 ve3 ve2 ve1 ve0 vl7 vl6 vl5 vl4 vl3 vl2 vl1 vl0 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 i(vdd) padp padn out txclk rxclk
 tran 10p $&tstop
 
 let last = length(time) - 1
@@ -66,4 +69,90 @@ let vpad = abs(v(padp) - v(padn))
 meas tran vdiff_max max vpad from=$&t_start to=$&t_end
 let vdiff_mv = 1000*vdiff_max
 echo "vdiff_mv = $&vdiff_mv"
+
+* Where the sampling edge falls in the eye
+* The monitor counts bits 51 to 304, which it reads on receive edges 52 to
+* 305. Bit k leaves on transmit edge k and the flip-flop takes it on receive
+* edge k, so that edge falls 0 to 1 bit after OUT moves to bit k when the
+* right bit is taken. Clocks and OUT are timed at VDD/2. The pads held by
+* stuck have no transitions, so the eye is left out.
+* A meas that finds nothing keeps its old value, so each one is primed with 0
+* and checked, and its printout goes to /dev/null to keep it out of the
+* figures.
+if stuck < 0.5
+  let t_tx = 0
+  let t_rx = 0
+  meas tran t_tx when v(txclk)=$&half rise=1 > /dev/null
+  meas tran t_rx when v(rxclk)=$&half rise=1 > /dev/null
+  if t_tx = 0 or t_rx = 0
+    echo "prbs: no clock edge found"
+    quit 1
+  end
+
+* pad crossings from half a bit before transmit edge 51 to half a bit before 305
+  let vin = v(padp) - v(padn)
+  let w_start = t_tx + (4 + 48 - 1.5)*ui
+  let w_end = t_tx + (4 + 48 + 254 - 1.5)*ui
+  let points = length(time)
+  let high = vin gt 0
+  let flips = abs(high[1,points-1] - high[0,points-2])
+  let inside = (time[1,points-1] gt w_start) * (time[1,points-1] lt w_end)
+  let crossings = floor((points - 1)*mean(inside*flips) + 0.5)
+  if crossings < 1
+    echo "prbs: no pad transition in the counted window"
+    quit 1
+  end
+  let level = 0
+  meas tran level find vin at=$&w_start > /dev/null
+  if level = 0
+    echo "prbs: no pad level at the window start"
+    quit 1
+  end
+
+* Each pad crossing is paired with the first OUT crossing in the same
+* direction after it. At 800 Mb/s the delay can exceed a bit, so the first
+* OUT crossing of either direction may belong to the bit before.
+  let rising = level lt 0
+  let delay_sum = 0
+  let phase_sum = 0
+  let phase_min = 1e3
+  let phase_max = -1e3
+  let j = 0
+  while j < crossings
+    let j = j + 1
+    let t_pad = 0
+    meas tran t_pad when vin=0 cross=$&j td=$&w_start > /dev/null
+    if t_pad = 0
+      echo "prbs: pad crossing $&j of $&crossings not found"
+      quit 1
+    end
+    let t_out = 0
+    if rising > 0.5
+      meas tran t_out when v(out)=$&half rise=1 td=$&t_pad > /dev/null
+    else
+      meas tran t_out when v(out)=$&half fall=1 td=$&t_pad > /dev/null
+    end
+    if t_out = 0 or t_out - t_pad > 2*ui
+      echo "prbs: OUT did not follow the pad crossing at $&t_pad s"
+      quit 1
+    end
+    let k = floor((t_pad - t_tx)/ui + 0.5)
+    let phase = (t_rx + k*ui - t_out)/ui
+    if phase < phase_min
+      let phase_min = phase
+    end
+    if phase > phase_max
+      let phase_max = phase
+    end
+    let delay_sum = delay_sum + t_out - t_pad
+    let phase_sum = phase_sum + phase
+    let rising = 1 - rising
+  end
+  let delay_ns = 1e9*delay_sum/crossings
+  let sample_phase_ui = phase_sum/crossings
+  echo "delay_ns = $&delay_ns"
+  echo "sample_phase_ui = $&sample_phase_ui"
+  echo "sample_phase_min_ui = $&phase_min"
+  echo "sample_phase_max_ui = $&phase_max"
+end
 .endc

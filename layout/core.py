@@ -285,7 +285,7 @@ def draw_comp(layout):
     c = Cell(layout, "silvar_comp")
     ring_x = 7.2                 # inner edge of both tap rings, either side
     ring_mid = ring_x + 0.17     # centre of the ring's met1
-    trunk = {"VBN": -6.0, "SA": -4.54, "INP": -3.3, "DN": -1.52, "DP": 0.0,
+    trunk = {"VBN": -6.0, "SA": -4.54, "INP": -3.3, "DN": -0.69, "DP": 0.69,
              "INN": 3.3, "SB": 4.54, "MIR": 4.9, "OUT": 6.3}
 
     # source degeneration: three res_high_po 1.41 x 7 um in parallel, SA at
@@ -366,97 +366,113 @@ def draw_comp(layout):
     tap_ring(c, -ring_x, -0.6, ring_x, nmos_top, "p")
 
     # PMOS loads: the cross-coupled pair xm6 (gate DP) and xm7 (gate DN) below
-    # the diodes xm3 (DN) and xm4 (DP), two fingers each, A B B A about the
-    # VDD strips. The two rows have the same strips, so DN and DP run straight
-    # through both on li1 and VDD on met1, and the DP gates of both rows share
-    # one contact bar between them; DN and DP stay short, since they are the
-    # latch nodes.
-    x0, strips = -1.665, ["DN", "VDD", "DP", "VDD", "DN"]
-    y_cross, w_cross, w_diode = 24.0, 5.1, 3.15
-    y_diode = y_cross + w_cross + 0.85
-    cross = Row(c, x0, y_cross, w_cross, 0.47,
-                [("DP", "top"), ("DN", "bottom"), ("DN", "bottom"), ("DP", "top")], strips, "plvt", (),
-                ("DN", "DP"))
-    diode = Row(c, x0, y_diode, w_diode, 0.47,
-                [("DN", "top"), ("DP", "bottom"), ("DP", "bottom"), ("DN", "top")], strips, "plvt", (),
-                ("DN", "DP"))
-    dn_x = [cross.strip_x(0), cross.strip_x(4)]
-    vdd_x = [cross.strip_x(1), cross.strip_x(3)]
-    dp_x = cross.strip_x(2)
+    # the diodes xm3 (DN) and xm4 (DP), two fingers each about its own drain
+    # strip, with a dummy on VDD at either end of each row. DN and DP are
+    # mirror images about the middle VDD strip, so both latch nodes see the
+    # same diffusion and edges. The rows share their strips, so DN and DP run
+    # straight through both on li1 and VDD on met1.
+    x0, length = -2.215, 0.40
+    strips = ["VDD", "VDD", "DN", "VDD", "DP", "VDD", "VDD"]
+    y_cross, w_cross, w_diode = 24.0, 5.4, 3.15
+    top_cross = y_cross + w_cross
+    y_diode = top_cross + 0.9
+    top_diode = y_diode + w_diode
+    cross = Row(c, x0, y_cross, w_cross, length,
+                [("VDD", "bottom"), ("DP", "top"), ("DP", "top"), ("DN", "bottom"), ("DN", "bottom"), ("VDD", "bottom")],
+                strips, "plvt", (), ("DN", "DP"))
+    diode = Row(c, x0, y_diode, w_diode, length, [("VDD", "top")] * 6, strips, "plvt", (), ("DN", "DP"))
+    dn_x, dp_x = cross.strip_x(2), cross.strip_x(4)
+    vdd_x = [cross.strip_x(i) for i in (0, 1, 3, 5, 6)]
 
-    # DN gate bars below and above, joined to the DN strips on li1
-    bar_low = y_cross - 0.32
-    bar_high = y_diode + w_diode + 0.32
-    for cy, row, fingers in ((bar_low, cross, (1, 2)), (bar_high, diode, (0, 3))):
-        xs = [row.gate_x(i) for i in fingers]
+    # cross-coupled gates: each pair of fingers joined in poly past the end of
+    # its drain strip, with one licon set off the finger's centre towards the
+    # other node, so that its li1 clears the strip between the fingers. xm7's
+    # link lies below the row and xm6's in the gap, the one the other turned
+    # through 180 degrees.
+    for fingers, sign, target in (((3, 4), -1, dn_x), ((1, 2), 1, dp_x)):
+        edge = y_cross if sign < 0 else top_cross
+        left, right = cross.gate_x(fingers[0]), cross.gate_x(fingers[1])
+        c.box(POLY, left - length / 2, edge + sign * 0.2, right + length / 2, edge + sign * 0.52)
+        gx = left - 0.065 if target < left else right + 0.065
+        cy = edge + sign * 0.355
+        c.centred(LICON, gx, cy, CONTACT, CONTACT)
+        c.centred(NPC, gx, cy, 0.37, 0.37)
+        if target < gx:
+            c.box(LI, target - CONTACT / 2, cy - 0.165, gx + CONTACT / 2, cy + 0.165)
+        else:
+            c.box(LI, gx - CONTACT / 2, cy - 0.165, target + CONTACT / 2, cy + 0.165)
+    c.box(LI, dn_x - CONTACT / 2, y_cross - 0.355, dn_x + CONTACT / 2, y_cross)
+
+    # diode gates to their own drains above the row
+    cy = diode.side_y("top")
+    for fingers, sx in (((1, 2), dn_x), ((3, 4), dp_x)):
+        xs = [diode.gate_x(i) for i in fingers]
         for gx in xs:
             c.centred(LICON, gx, cy, CONTACT, CONTACT)
-        c.box(NPC, min(xs) - 0.185, cy - 0.185, max(xs) + 0.185, cy + 0.185)
-        c.box(LI, dn_x[0] - CONTACT / 2, cy - 0.085, dn_x[1] + CONTACT / 2, cy + 0.085)
-    for sx in dn_x:
-        c.box(LI, sx - CONTACT / 2, bar_low, sx + CONTACT / 2, y_cross)
-        c.box(LI, sx - CONTACT / 2, y_diode + w_diode, sx + CONTACT / 2, bar_high)
+        c.box(NPC, xs[0] - 0.185, cy - 0.185, xs[1] + 0.185, cy + 0.185)
+        c.box(LI, xs[0] - 0.165, cy - 0.085, xs[1] + 0.165, cy + 0.085)
+        c.box(LI, sx - CONTACT / 2, top_diode, sx + CONTACT / 2, cy)
 
-    # shared DP bar between the rows, joined to the DP strip on li1
-    low = y_cross + w_cross + 0.32
-    high = y_diode - 0.32
-    # the outer licons sit off the heads' centres, so that the DN li1 strips
-    # pass the bar 0.17 um clear
-    inset = 0.055
-    for gx in (cross.gate_x(0) + inset, cross.gate_x(3) - inset):
-        c.centred(LICON, gx, low, CONTACT, CONTACT)
-    for gx in (diode.gate_x(1), diode.gate_x(2)):
-        c.centred(LICON, gx, high, CONTACT, CONTACT)
-    edge = cross.gate_x(3) - inset + 0.165
-    c.box(NPC, -edge - 0.02, low - 0.185, edge + 0.02, high + 0.185)
-    c.box(LI, -edge, low - 0.085, edge, high + 0.085)
-    c.box(LI, dp_x - CONTACT / 2, y_cross + w_cross, dp_x + CONTACT / 2, y_diode)
+    # dummy gates to the outer VDD strips
+    for row, edge, side in ((cross, y_cross, "bottom"), (diode, top_diode, "top")):
+        cy = row.side_y(side)
+        for finger, strip in ((0, 0), (5, 6)):
+            gx, sx = row.gate_x(finger), row.strip_x(strip)
+            c.centred(LICON, gx, cy, CONTACT, CONTACT)
+            c.centred(NPC, gx, cy, 0.37, 0.37)
+            c.box(LI, min(gx - 0.165, sx - CONTACT / 2), cy - 0.085, max(gx + 0.165, sx + CONTACT / 2), cy + 0.085)
+            c.box(LI, sx - CONTACT / 2, cy, sx + CONTACT / 2, edge)
 
-    # the rows share their strips: DN on li1 and VDD on met1 across the gap
-    for sx in dn_x:
-        c.box(LI, sx - CONTACT / 2, y_cross + w_cross, sx + CONTACT / 2, y_diode)
+    # the rows share their strips: DN and DP on li1 and VDD on met1 across the gap
+    for sx in (dn_x, dp_x):
+        c.box(LI, sx - CONTACT / 2, top_cross, sx + CONTACT / 2, y_diode)
     for sx in vdd_x:
-        c.box(MET1, sx - MET1_STRIP / 2, y_cross + w_cross - 0.01, sx + MET1_STRIP / 2, y_diode + 0.01)
+        c.box(MET1, sx - MET1_STRIP / 2, top_cross - 0.01, sx + MET1_STRIP / 2, y_diode + 0.01)
 
-    # the two DN strips joined on met2 and taken down to the pair
-    cross.bus("DN", y_cross + 1.0)
-    c.stack23(trunk["DN"], y_cross + 1.0)
-    # output stage: xm8 (MIR, gate DP) and xm9 (OUT, gate DN), one island
-    # each, so that the DN and DP gates do not run side by side
-    out_p = Row(c, 2.6, y_cross, 10.0, 0.35, [("DP", "bottom")], ["MIR", "VDD"], "plvt", li_only=("MIR",))
-    out_n = Row(c, 4.3, y_cross, 10.0, 0.35, [("DN", "top")], ["VDD", "OUT"], "plvt", li_only=("OUT",))
-    c.box(PSDM, 2.6 - IMPLANT, y_cross - IMPLANT, 4.3 + out_n.width + IMPLANT, y_cross + 10.0 + IMPLANT)
+    # output stage: xm9 (OUT, gate DN) and xm8 (MIR, gate DP), one island
+    # each, so that the DN and DP gates do not run side by side. xm9 is the
+    # nearer one, since DN reaches its gate over the diodes and DP reaches
+    # xm8's along the bottom; the two ways are then about as long.
+    out_n = Row(c, 2.6, y_cross, 10.0, 0.35, [("DN", "top")], ["VDD", "OUT"], "plvt", li_only=("OUT",))
+    out_p = Row(c, 4.3, y_cross, 10.0, 0.35, [("DP", "bottom")], ["MIR", "VDD"], "plvt", li_only=("MIR",))
+    c.box(PSDM, 2.6 - IMPLANT, y_cross - IMPLANT, 4.3 + out_p.width + IMPLANT, y_cross + 10.0 + IMPLANT)
+    # load implants joined to it, closer than their spacing rule
+    for row in (cross, diode):
+        c.box(PSDM, x0 + row.width, row.y - IMPLANT, 2.6, row.y + row.w + IMPLANT)
     c.box(LVTN, 2.6 + STRIP - LVT_ENCLOSURE, y_cross - LVT_ENCLOSURE,
-          4.3 + out_n.width - STRIP + LVT_ENCLOSURE, y_cross + 10.0 + LVT_ENCLOSURE)
+          4.3 + out_p.width - STRIP + LVT_ENCLOSURE, y_cross + 10.0 + LVT_ENCLOSURE)
     out_p.bus("MIR", y_cross + 5.0, [trunk["MIR"]])
     c.stack23(trunk["MIR"], y_cross + 5.0)
     out_n.bus("OUT", y_cross + 5.7, [trunk["OUT"]])
     c.stack23(trunk["OUT"], y_cross + 5.7)
 
     # VDD out to the ring, through the output stage
-    for by in (y_cross + 2.5, y_diode + 1.0):
-        row = cross if by < y_diode else diode
+    for by, row in ((y_cross + 2.5, cross), (y_diode + 1.0, diode)):
         row.bus("VDD", by, [-ring_mid, ring_mid])
         c.via1(-ring_mid, by)
         c.via1(ring_mid, by)
-        c.via1(out_p.strip_x(1), by)
         c.via1(out_n.strip_x(0), by)
+        c.via1(out_p.strip_x(1), by)
 
-    # DP: the trunk from the pair lands on the DP strip below the rows, and
-    # the output stage's DP gate joins it there
-    assert abs(out_p.side_y("bottom") - bar_low) < 1e-6
-    c.centred(MCON, dp_x, y_cross + 0.3, CONTACT, CONTACT)
-    c.box(MET1, dp_x - MET1_STRIP / 2, bar_low - 0.165, dp_x + MET1_STRIP / 2, y_cross + 0.445)
-    c.via1(dp_x, bar_low)
+    # DN and DP land alike below the rows, where the trunks from the pair
+    # arrive; the output stage's DP gate joins DP there
+    land = y_cross - 0.32
+    assert abs(out_p.side_y("bottom") - land) < 1e-6
+    for net, sx in (("DN", dn_x), ("DP", dp_x)):
+        assert abs(trunk[net] - sx) < 1e-6
+        c.centred(MCON, sx, y_cross + 0.3, CONTACT, CONTACT)
+        c.box(MET1, sx - MET1_STRIP / 2, land - 0.165, sx + MET1_STRIP / 2, y_cross + 0.445)
+        c.via1(sx, land)
+        c.stack23(sx, land)
     out_p.gate_bus("bottom", [dp_x])
-    c.stack23(trunk["DP"], bar_low)
-    # DN: the right DN strip carried up to the output stage's DN gate
+    # DN: carried up from the diodes' gate bar to the output stage's DN gate
+    bar_high = diode.side_y("top")
     dn_gate = out_n.side_y("top")
-    c.centred(MCON, dn_x[1], bar_high, CONTACT, CONTACT)
-    c.box(MET1, dn_x[1] - MET1_STRIP / 2, min(bar_high - 0.145, dn_gate - 0.165),
-          dn_x[1] + MET1_STRIP / 2, max(bar_high + 0.145, dn_gate + 0.165))
-    c.via1(dn_x[1], dn_gate)
-    out_n.gate_bus("top", [dn_x[1]])
+    c.centred(MCON, dn_x, bar_high, CONTACT, CONTACT)
+    c.box(MET1, dn_x - MET1_STRIP / 2, min(bar_high - 0.145, dn_gate - 0.165),
+          dn_x + MET1_STRIP / 2, max(bar_high + 0.145, dn_gate + 0.165))
+    c.via1(dn_x, dn_gate)
+    out_n.gate_bus("top", [dn_x])
 
     pmos_bottom, pmos_top = 23.0, 35.1
     tap_ring(c, -ring_x, pmos_bottom, ring_x, pmos_top, "n")
@@ -465,7 +481,7 @@ def draw_comp(layout):
     bottom, top = -1.4, pmos_top + 0.8
     spans = {"VBN": (bottom, 12.275), "SA": (0.9, 13.8), "SB": (0.9, 14.5),
              "INP": (bottom, 18.675), "INN": (bottom, 13.125),
-             "DN": (15.9, y_cross + 1.0), "DP": (16.6, bar_low),
+             "DN": (15.9, land), "DP": (16.6, land),
              "MIR": (17.3, y_cross + 5.0), "OUT": (18.0, top)}
     for net, (y0, y1) in spans.items():
         c.trunk(trunk[net], y0, y1)
@@ -576,19 +592,19 @@ def draw_preamp(layout):
         c.stack23(x_in, cy)
 
     # loads at the bias reference's density, mirrored about the centre line:
-    # fixed xm7a/xm8a (VBP), common-mode xm7b/xm8b (VCMFB, gates on top so
-    # that one VBP bus passes below) and the test slices xm7s/xm8s (VBP)
+    # fixed xm7a/xm8a (VBP), common-mode xm7b/xm8b (VCMFB, low Vt, gates on
+    # top so that one VBP bus passes below) and the test slices xm7s/xm8s (VBP)
     y = 51.6
     loads = []
     for sign, a, s in ((-1, "AN", "SN"), (1, "AP", "SP")):
-        def place(x_inner, w, fingers, strips, gate):
+        def place(x_inner, w, fingers, strips, gate, kind="p"):
             width = fingers * 0.79 + STRIP
             x0 = x_inner if sign > 0 else -x_inner - width
             if sign < 0:
                 strips = strips[::-1]
-            return Row(c, x0, y, w, 0.5, [gate] * fingers, strips, "p")
+            return Row(c, x0, y, w, 0.5, [gate] * fingers, strips, kind)
         fixed = place(0.4, 13.0, 1, ["VDD", a], ("VBP", "bottom"))
-        common = place(2.08, 9.0, 2, [a, "VDD", a], ("VCMFB", "top"))
+        common = place(2.08, 9.0, 2, [a, "VDD", a], ("VCMFB", "top"), "plvt")
         slice_ = place(4.55, 14.5, 2, [s, "VDD", s], ("VBP", "bottom"))
         loads.append((fixed, common, slice_))
         outer = min(slice_.x, fixed.x) if sign < 0 else fixed.x

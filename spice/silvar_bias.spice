@@ -10,32 +10,44 @@ xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 p
 xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VCASP: the load's Vds is set by 10 uA in rcp (about 0.23 V), which keeps
-* the loads in saturation at ss_hot with low resistors
-xrcp VDD CP VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xm5c VCASP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xscp VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCASP: the loads' Vds is set by 40 uA in rcp (0.22 V at tt). Four units and
+* a wide resistor, because the branch's mismatch moves VCASP, and with it the
+* PMOS cascodes' margin at the top of the output swing, one for one
+xrcp VDD CP VSS sky130_fd_pr__res_high_po w=1.41 l=22.2
+xm5c VCASP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xscp VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
-* VCASN replica of the input device and cascode, driven from VCT
-* m1r sits at the input pair's density, so fr copies the pair's tail node;
-* rd then gives the pair's drain about 0.27 V above it. m3r sits at the
-* cascodes' density.
-xspc VCASN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* VCASN replica of the input device and cascode, driven from VCT. m3r sits at
+* the cascodes' density. m1r runs at a tenth of the input pair's density, so fr
+* sits above the pair's tail node by a Vgs difference that does not follow the
+* resistor corners; rd (0.14 V at tt) adds the rest of the pair's drain room.
+* With the drop all in rd, VCASN moved 60 mV between the resistor corners.
+
+* replica source from its own low-density diode: at the loads' density its
+* Vdsat of 0.17 V at ss_hot left it in triode with VCASN near VDD - 0.14 V
+xspd VBR VBR VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsbr VBR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspc VCASN VBR VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3r VCASN VCASN DR VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xrd DR FR VSS sky130_fd_pr__res_high_po w=0.35 l=26
-xm1r VDD VCT FR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd DR FR VSS sky130_fd_pr__res_high_po w=0.35 l=13.5
+xm1r VDD VCT FR VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
 * twice the unit: 10 uA through the replica stack and 10 uA through m1r
 xsfr FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCMREF at 0.625 VDD: the middle of the output window stays near this
-* fraction of VDD at every corner, and a ratio of equal units holds over the
-* resistor corners where an IR drop would not
-xrc1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc2 RC1 RC2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc3 RC2 VCMREF VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc4 VCMREF RC4 VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc5 RC4 RC5 VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc6 RC5 RC6 VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc7 RC6 RC7 VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrc8 RC7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
+* VCMREF at 8/13 of VDD (0.615): the middle of the output window stays near
+* this fraction of VDD at every corner, and a ratio of equal units holds over
+* the resistor corners where an IR drop would not
+xrc1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc2 RC1 RC2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc3 RC2 RC3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc4 RC3 RC4 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc5 RC4 VCMREF VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc6 VCMREF RC6 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc7 RC6 RC7 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc8 RC7 RC8 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc9 RC8 RC9 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc10 RC9 RC10 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc11 RC10 RC11 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc12 RC11 RC12 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xrc13 RC12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 .ends silvar_bias

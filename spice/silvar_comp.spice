@@ -22,16 +22,15 @@ xm1 DN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=2
 xm2 DP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * diode loads, low Vt to keep the pair's drains high; these and the
-* cross-coupled loads are two fingers each, drawn A B B A about the VDD strips
-xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 nf=2 ad=1.83 as=0.91 pd=13.76 ps=6.88
-xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.47 nf=2 ad=0.91 as=0.91 pd=6.88 ps=6.88
+* cross-coupled loads are two fingers each about their own drain strip, with
+* a dummy on VDD at either end of each row
+xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.40 nf=2 ad=0.91 as=0.91 pd=6.88 ps=6.88
+xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.40 nf=2 ad=0.91 as=0.91 pd=6.88 ps=6.88
 
-* cross-coupled loads at 1.62 times the diodes. At L = 0.35 um the off
-* device, with its drain 0.8 V below VDD, leaked enough at ff and 85 C to
-* start the regeneration early, and the hysteresis there fell to 0.63 of its
-* ff_cold value. At 0.47 um it is 0.68; longer loads cost delay.
-xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 nf=2 ad=2.96 as=1.48 pd=21.56 ps=10.78
-xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.47 nf=2 ad=1.48 as=1.48 pd=10.78 ps=10.78
+* cross-coupled loads at 1.71 times the diodes, 0.40 um long. At 0.35 um the
+* off device leaked at ff and 85 C and the hysteresis there fell.
+xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.40 nf=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
+xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.40 nf=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
 
 * output stage; the stage draws current only while OUT is low, so the supply
 * current depends on the data

@@ -24,11 +24,11 @@ xm6 OUTP VCASP AP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7
 * loads at 1.67 uA/um, the density of the bias reference: fixed part 20 uA
 xm7a AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xm8a AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
-* common-mode part 30 uA, 1.5 times the CMFB diode, reaching twice that; a
+* common-mode part 30 uA, six times the CMFB diode, reaching twice that; a
 * larger part would put the CMFB loop's second pole (the gate load of VCMFB)
-* near its crossover
-xm7b AN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
-xm8b AP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
+* near its crossover. Low Vt, like the diode, to keep VCMFB high.
+xm7b AN VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
+xm8b AP VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
 * test slices at the loads' density, about gm1 times 30 mV, so a steered slice is
 * about 60 mV at the input
 xm7s SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=2 ad=4.2 as=8.4 pd=30.2 ps=60.6

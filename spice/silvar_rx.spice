@@ -6,7 +6,7 @@
 xterm PAD_P PAD_N VCT VSS silvar_term
 xbias IREF VCT VBP VCASN VCASP VCMREF VDD VSS silvar_bias
 xpa PAD_P PAD_N OUTP OUTN VCMFB IREF VBP VCASN VCASP TESTP TESTN VDD VSS silvar_preamp
-xcm OUTP OUTN VCMREF VCMFB IREF VDD VSS silvar_cmfb
+xcm OUTP OUTN VCMREF VCMFB IREF VBP VDD VSS silvar_cmfb
 xcmp OUTP OUTN DEC IREF VDD VSS silvar_comp
 xbuf DEC OUT VDD VSS silvar_buf
 

@@ -136,7 +136,7 @@ The model bench runs all its block decks through the corner's models and cells, 
 | ff_cold | 2.32, 2.40 | 1186, 1189 | +27.9, -28.3 | 0.60, 0.63 | 0.90 to 0.94 | 0.95 to 0.99 | 6.8 | 2471 |
 | ff_hot | 1.96, 1.99 | 1022, 965 | +18.7, -18.7 | 0.60, 0.60 | 1.17 to 1.21 | 1.21 to 1.24 | 3.4 | 2445 |
 
-The model's data-dependent delay is under 0.4 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 2 to 48 ps, against 16 to 87 ps from the `dcd` bench on the transistors, so the model's eye can be wider than the transistors' by up to about 60 ps. The prbs bench samples OUT 2.15 ns after each input bit starts, inside the model's open eye at every corner (1.37 to 3.40 ns).
+The model's data-dependent delay is under 0.4 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 2 to 48 ps, against 16 to 87 ps from the `dcd` bench on the transistors, so the model's eye can be wider than the transistors' by up to about 60 ps. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.37 to 3.40 ns).
 
 ![Trip points](trip_points.png)
 

@@ -95,3 +95,17 @@ The first routed checker missed 400 MHz at ss_n40C_1v60 with the 5 % derate. Its
 5. As 4, with the seed count as a shift register, the lock taken at the end of the first block so that the match counter goes, the seventh error of a block and the counter's increment and saturation worked out a clock ahead, and the platform's half adders left out of synthesis (their sum output alone takes 0.6 ns at ss_n40C_1v60): +0.11 ns at ss_n40C_1v60, +0.12 ns at ss_100C_1v60, hold +0.14 ns at ff_n40C_1v95, 0 routing violations.
 
 The checker's outputs now follow data and hold two clocks later than before. The checker bench's model takes the same two clocks on its inputs and is otherwise unchanged, and every case still passes.
+
+## CMFB output device in triode at ss_cold
+
+With a regular-Vt diode in the CMFB's load, VCMFB sat at 0.39 V at ss_cold, because the diode needed a Vsg of 1.23 V there, and the error pair's tail node was at 0.33 V. The device on VCMFB, xmb, had 55 mV of Vds against 80 mV of Vdsat (an operating-point deck of the receiver on the schematic at ss_cold, 1.35 V, not kept). The loop still worked, but the output common mode sat 54 mV below VCMREF. The diode and the common-mode parts of the loads are now low Vt, which holds VCMFB near 0.84 V at ss_cold, and xmb has 0.48 V of Vds.
+
+## Output common mode spread under mismatch
+
+In 30 samples at ss_hot on the extracted core, the output common mode spread over 0.97 to 1.03 V (sigma 13.5 mV), and the stack's margin at plus and minus 100 mV read -37 to 42 mV (`headroom` with a sampled row in a copy of the configuration). Runs of the same copy on the schematic with the mismatch of one group of devices switched off at a time showed that the bias generator carried most of it: the PMOS load reference (xsbp, xm7r) moved the output common mode, and the VCASP branch (xscp, xm5c) and the IREF diode moved the cascode margins. The CMFB error pair drove a plain diode, so it had a gain of only about 2, and any load current error moved the output common mode by that error over the loop's transconductance.
+
+We put a 15 uA source beside the CMFB diode, which then carries about 5 uA, gave xma a copy of the same load so that the pair has no systematic offset, and lengthened the lag resistor to 1.5 kohm to keep the phase margin (44.5 degrees at ff_hot with the old 1.2 kohm). The output common mode's sigma fell to 5.1 mV at ss_hot. The VCASP branch now runs 40 uA in four units and a wide resistor, VCMREF moved from 0.625 to 0.615 VDD to centre the output common mode in the window, and the VCASN replica was rebalanced (next note). Three sizings are recorded in the design review table under RV-8. The stack's margin in every sample at ss_hot and ff_hot is still below zero in a few samples, and the row stays in the pending list with its best figure.
+
+## VCASN replica source in triode
+
+The replica's PMOS source xspc mirrored VBP at the loads' density and had a Vdsat of 0.17 V at ss_hot. At 1.35 V common mode VCASN wanted to sit higher than VDD - 0.17 V, so xspc was 30 mV into triode and carried 8.7 uA (operating-point deck, schematic, ss_hot). xspc now has its own diode at a quarter of that density (Vdsat 0.10 V), and is saturated at every corner. The resistor in the replica set the input pair's drain room alone, and its 60 mV swing between the resistor corners starved the input device at ff_hot and at the slow hot crossing while the cascode was short at ss_hot. The replica's input device now runs at a tenth of the pair's density, which gives part of the drop from a Vgs difference, and the resistor gives the rest (0.14 V at tt).
