@@ -41,9 +41,9 @@ xpa_m3 pa_m3_d pa_m3_g pa_m3_s pa_m3_b sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 n
 xt_pa_m4 xrx.outp xrx.vcasn xrx.xpa.dp 0 pa_m4_d pa_m4_g pa_m4_s pa_m4_b terminals
 xpa_m4 pa_m4_d pa_m4_g pa_m4_s pa_m4_b sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.7 ps=58.3
 xt_pa_m5 xrx.outn xrx.vcasp xrx.xpa.an vdd pa_m5_d pa_m5_g pa_m5_s pa_m5_b terminals
-xpa_m5 pa_m5_d pa_m5_g pa_m5_s pa_m5_b sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xpa_m5 pa_m5_d pa_m5_g pa_m5_s pa_m5_b sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xt_pa_m6 xrx.outp xrx.vcasp xrx.xpa.ap vdd pa_m6_d pa_m6_g pa_m6_s pa_m6_b terminals
-xpa_m6 pa_m6_d pa_m6_g pa_m6_s pa_m6_b sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xpa_m6 pa_m6_d pa_m6_g pa_m6_s pa_m6_b sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xt_pa_m7a xrx.xpa.an xrx.vbp vdd vdd pa_m7a_d pa_m7a_g pa_m7a_s pa_m7a_b terminals
 xpa_m7a pa_m7a_d pa_m7a_g pa_m7a_s pa_m7a_b sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xt_pa_m8a xrx.xpa.ap xrx.vbp vdd vdd pa_m8a_d pa_m8a_g pa_m8a_s pa_m8a_b terminals

@@ -373,7 +373,7 @@ def draw_comp(layout):
     # straight through both on li1 and VDD on met1.
     x0, length = -2.215, 0.40
     strips = ["VDD", "VDD", "DN", "VDD", "DP", "VDD", "VDD"]
-    y_cross, w_cross, w_diode = 24.0, 5.4, 3.15
+    y_cross, w_cross, w_diode = 24.0, 5.5, 3.15
     top_cross = y_cross + w_cross
     y_diode = top_cross + 0.9
     top_diode = y_diode + w_diode
@@ -497,7 +497,7 @@ def draw_preamp(layout):
     c = Cell(layout, "silvar_preamp")
     ring_x = 7.2
     ring_mid = ring_x + 0.17
-    bottom, top = -1.4, 74.5
+    bottom, top = -1.4, 79.5
 
     # tail xm9, 200 uA: 20 fingers of the IREF unit's 2 um, since the kit's
     # narrow-width effect makes wider fingers carry more; two rows of ten
@@ -567,11 +567,11 @@ def draw_preamp(layout):
     nmos_top = 37.8
     tap_ring(c, -ring_x, -0.6, ring_x, nmos_top, "p")
 
-    # PMOS cascodes xm5 (OUTN) and xm6 (OUTP), four 10 um fingers each
+    # PMOS cascodes xm5 (OUTN) and xm6 (OUTP), four 15 um fingers each
     y = 40.4
     for x0, drain, source, out_x, a_x in ((-3.35, "OUTN", "AN", -1.1, -2.6), (0.5, "OUTP", "AP", 1.1, 2.6)):
         strips = [source, drain, source, drain, source]
-        row = Row(c, x0, y, 10.0, 0.35, [("VCASP", "bottom")] * 4, strips, "plvt")
+        row = Row(c, x0, y, 15.0, 0.35, [("VCASP", "bottom")] * 4, strips, "plvt")
         row.bus(drain, y + 0.6, [out_x])
         c.stack23(out_x, y + 0.6)
         row.bus(source, y + 2.6, [a_x])
@@ -594,7 +594,7 @@ def draw_preamp(layout):
     # loads at the bias reference's density, mirrored about the centre line:
     # fixed xm7a/xm8a (VBP), common-mode xm7b/xm8b (VCMFB, low Vt, gates on
     # top so that one VBP bus passes below) and the test slices xm7s/xm8s (VBP)
-    y = 51.6
+    y = 56.6
     loads = []
     for sign, a, s in ((-1, "AN", "SN"), (1, "AP", "SP")):
         def place(x_inner, w, fingers, strips, gate, kind="p"):
@@ -627,7 +627,7 @@ def draw_preamp(layout):
 
     # slice steering: TESTP moves the N slice from AN to AP, TESTN the P
     # slice from AP to AN; each slice's two switches share its strip
-    y = 67.4
+    y = 72.4
     left = Row(c, -2.0, y, 4.0, 0.15, [("TESTP", "bottom"), ("TESTPB", "top")], ["AN", "SN", "AP"], "p")
     right = Row(c, 0.83, y, 4.0, 0.15, [("TESTNB", "top"), ("TESTN", "bottom")], ["AN", "SP", "AP"], "p")
     left.bus("SN", y + 0.5, [-5.5])
@@ -644,7 +644,7 @@ def draw_preamp(layout):
         cy = row.gate_bus(side, [x])
         c.stack23(x, cy)
 
-    pmos_bottom, pmos_top = 39.4, 72.5
+    pmos_bottom, pmos_top = 39.4, 77.5
     tap_ring(c, -ring_x, pmos_bottom, ring_x, pmos_top, "n")
 
     # outputs leave on met2 at either side, between the rings
@@ -658,11 +658,11 @@ def draw_preamp(layout):
                            ("INN", 4.2, bottom, 17.325), ("VCASN", 6.95, bottom, 37.075),
                            ("TAIL", 0.0, 0.5, 18.4), ("DN", -2.0, 8.2, 29.3), ("DP", 2.0, 9.2, 29.3),
                            ("OUTN", -1.1, 33.0, 41.0), ("OUTP", 1.1, 33.0, 41.0),
-                           ("AN", -2.6, 43.0, 68.8), ("AP", 2.6, 43.0, 69.7),
-                           ("SN", -5.5, 54.5, 67.9), ("SP", 5.5, 54.5, 67.9),
-                           ("TESTPB", -6.2, 36.2, 71.72), ("TESTNB", 6.2, 36.2, 71.72),
+                           ("AN", -2.6, 43.0, 73.8), ("AP", 2.6, 43.0, 74.7),
+                           ("SN", -5.5, 59.5, 72.9), ("SP", 5.5, 59.5, 72.9),
+                           ("TESTPB", -6.2, 36.2, 76.72), ("TESTNB", 6.2, 36.2, 76.72),
                            ("TESTP", -4.6, 35.725, top), ("TESTN", 4.6, 35.725, top),
-                           ("VBP", -6.9, 51.28, top), ("VCMFB", -3.5, 60.92, top),
+                           ("VBP", -6.9, 56.28, top), ("VCMFB", -3.5, 65.92, top),
                            ("VCASP", 3.5, 40.08, top)):
         c.trunk(x, y0, y1)
     for net, x in (("VBN", -6.2), ("INP", -4.2), ("INN", 4.2), ("VCASN", 6.95)):

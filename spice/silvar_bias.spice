@@ -5,15 +5,16 @@
 * IREF diode, the unit NMOS source of every block (10 uA in w=2 l=1)
 xmref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS load reference: wide-swing cascode diode, so the load mirrors at its own Vds
+* PMOS load reference: wide-swing cascode diode, so the load mirrors at its own
+* Vds; m5r sits at the PMOS cascodes' density
 xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VCASP: the loads' Vds is set by 40 uA in rcp (0.22 V at tt). Four units and
+* VCASP: the loads' Vds is set by 40 uA in rcp (0.21 V at tt). Four units and
 * a wide resistor, because the branch's mismatch moves VCASP, and with it the
 * PMOS cascodes' margin at the top of the output swing, one for one
-xrcp VDD CP VSS sky130_fd_pr__res_high_po w=1.41 l=22.2
+xrcp VDD CP VSS sky130_fd_pr__res_high_po w=1.41 l=20.8
 xm5c VCASP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xscp VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
@@ -29,7 +30,7 @@ xspd VBR VBR VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58
 xsbr VBR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspc VCASN VBR VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3r VCASN VCASN DR VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xrd DR FR VSS sky130_fd_pr__res_high_po w=0.35 l=13.5
+xrd DR FR VSS sky130_fd_pr__res_high_po w=0.35 l=14
 xm1r VDD VCT FR VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
 * twice the unit: 10 uA through the replica stack and 10 uA through m1r
 xsfr FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

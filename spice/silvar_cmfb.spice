@@ -15,7 +15,7 @@ xmb VCMFB VCMREF CT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.
 
 * Load: a low-Vt diode at the common-mode parts' density, mirrored six times
 * into each, beside a 15 uA source from VBP that carries most of the pair's
-* current. The diode then takes only about 5 uA, so the pair's gain into it is
+* current. The diode then takes only about 7 uA at tt, so the pair's gain into it is
 * about twice that of a plain diode and current mismatch in the loads moves the
 * output common mode half as far. Low Vt holds VCMFB near 0.8 V at ss_cold,
 * where a regular-Vt diode put it at 0.39 V and xmb 25 mV into triode.

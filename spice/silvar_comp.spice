@@ -27,10 +27,10 @@ xm2 DP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=2
 xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.40 nf=2 ad=0.91 as=0.91 pd=6.88 ps=6.88
 xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.40 nf=2 ad=0.91 as=0.91 pd=6.88 ps=6.88
 
-* cross-coupled loads at 1.71 times the diodes, 0.40 um long. At 0.35 um the
+* cross-coupled loads at 1.75 times the diodes, 0.40 um long. At 0.35 um the
 * off device leaked at ff and 85 C and the hysteresis there fell.
-xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.40 nf=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
-xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.8 l=0.40 nf=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
+xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.40 nf=2 ad=1.6 as=1.6 pd=11.58 ps=11.58
+xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.40 nf=2 ad=1.6 as=1.6 pd=11.58 ps=11.58
 
 * output stage; the stage draws current only while OUT is low, so the supply
 * current depends on the data

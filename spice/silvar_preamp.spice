@@ -18,8 +18,8 @@ xm4 OUTP VCASN DP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.
 
 * PMOS cascodes, low Vt so that VCASP sits well above ground; wide for a low
 * Vdsat, since they set the top of the output window
-xm5 OUTN VCASP AN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
-xm6 OUTP VCASP AP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xm5 OUTN VCASP AN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xm6 OUTP VCASP AP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * loads at 1.67 uA/um, the density of the bias reference: fixed part 20 uA
 xm7a AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
