@@ -104,8 +104,22 @@ With a regular-Vt diode in the CMFB's load, VCMFB sat at 0.39 V at ss_cold, beca
 
 In 30 samples at ss_hot on the extracted core, the output common mode spread over 0.97 to 1.03 V (sigma 13.5 mV), and the stack's margin at plus and minus 100 mV read -37 to 42 mV (`headroom` with a sampled row in a copy of the configuration). Runs of the same copy on the schematic with the mismatch of one group of devices switched off at a time showed that the bias generator carried most of it: the PMOS load reference (xsbp, xm7r) moved the output common mode, and the VCASP branch (xscp, xm5c) and the IREF diode moved the cascode margins. The CMFB error pair drove a plain diode, so it had a gain of only about 2, and any load current error moved the output common mode by that error over the loop's transconductance.
 
-We put a 15 uA source beside the CMFB diode, which then carries about 5 uA, gave xma a copy of the same load so that the pair has no systematic offset, and lengthened the lag resistor to 1.5 kohm to keep the phase margin (44.5 degrees at ff_hot with the old 1.2 kohm). The output common mode's sigma fell to 5.1 mV at ss_hot. The VCASP branch now runs 40 uA in four units and a wide resistor, VCMREF moved from 0.625 to 0.615 VDD to centre the output common mode in the window, and the VCASN replica was rebalanced (next note). Three sizings are recorded in the design review table under RV-8. The stack's margin in every sample at ss_hot and ff_hot is still below zero in a few samples, and the row stays in the pending list with its best figure.
+Three sizings were tried, each judged by the sampled rows at ss_hot and ff_hot:
+
+1. A 15 uA source beside the CMFB diode, which then carries 5 to 9 uA, a copy of the same load on xma so that the pair has no systematic offset, and a 1.5 kohm lag resistor to keep the phase margin (44.5 degrees at ff_hot with the old 1.2 kohm). The output common mode's sigma fell to 5.1 mV at ss_hot, but it now sat 15 mV higher, and the worst sample read -49 mV on the PMOS cascodes (schematic).
+2. VCMREF from 0.625 to 0.615 VDD, the VCASP branch in four units with a wide resistor, and the VCASN replica rebalanced (next note). On the extracted core the worst samples read -5.9 mV (ss_hot, 1.05 V) and -11.0 mV (ff_hot, 1.35 V), 7 of 120 below zero, while the comparator's margin held in every sample.
+3. PMOS cascodes from 40 to 60 um, their bias reference xm5r at the same density and VCASP 15 mV higher, so that the room the wider cascodes free at the top of the window goes to the cascodes and not the loads; the replica's resistor from 13.5 to 14 um, and the comparator's ratio from 1.71 to 1.75 for the hysteresis floor. On the extracted core every sample holds, with 2.6 mV left at ss_hot and 1.05 V.
+
+The IREF diode is still the largest single contributor at ss_hot (the worst sample there rises from -4.5 to +5.9 mV on the schematic with its mismatch switched off), because every current, and with it the drop across rcp, follows it. It stays the unit of every mirror.
 
 ## VCASN replica source in triode
 
 The replica's PMOS source xspc mirrored VBP at the loads' density and had a Vdsat of 0.17 V at ss_hot. At 1.35 V common mode VCASN wanted to sit higher than VDD - 0.17 V, so xspc was 30 mV into triode and carried 8.7 uA (operating-point deck, schematic, ss_hot). xspc now has its own diode at a quarter of that density (Vdsat 0.10 V), and is saturated at every corner. The resistor in the replica set the input pair's drain room alone, and its 60 mV swing between the resistor corners starved the input device at ff_hot and at the slow hot crossing while the cascode was short at ss_hot. The replica's input device now runs at a tenth of the pair's density, which gives part of the drop from a Vgs difference, and the resistor gives the rest (0.14 V at tt).
+
+## Low-Vt common-mode loads on a regular-Vt diode
+
+The first step of the CMFB repair made only the common-mode parts of the loads low Vt. With the diode still regular Vt, the mirror between them gave far more current than its ratio, the loads carried too much even with the diode nearly off, and at ff_hot VCMFB rose to 1.10 V with the output common mode at 1.39 V, 0.38 V above VCMREF. The preamplifier's gain there fell to 1.53 (`preamp_gain` in `signoff/core.toml`). The diode is low Vt too, so the mirror holds its ratio at every corner.
+
+## PRBS7 at 800 Mb/s sampled before the data arrived
+
+The prbs800 bench sampled OUT 1.525 ns after each transmit edge, which the receiver's delay of up to 1.33 ns at ss_hot left 0.05 to 0.18 bit after OUT moved. At ss_hot it gave 258 errors and no lock, hidden because the stretch row runs at tt alone (`signoff sim signoff/silvar.toml prbs800 --corner ss_hot` with the old sampling instant). Both PRBS benches now sample near the middle of the eye over the whole range of delays (2.5 ns after the transmit edge at 400 Mb/s, 1.9 ns at 800 Mb/s), and print where the sampling edge fell (sample_phase_ui, with its least and greatest value over the counted bits).
