@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, and the review of the first complete receiver added RV-1 to RV-5. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
+The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, the review of the first complete receiver added RV-1 to RV-5, and a review of the signed-off receiver's operating points at every corner and of its margins under mismatch added RV-6 to RV-10. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,33 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - high
      - ``fault_testn_steering`` (the TESTN slice steered into OUTP) and ``fault_comparator_ratio`` (cross-coupled loads at twice the diode width) are patches that signoff applies to a copy, to the schematic and the layout script alike, with ``make gds`` as their build.
      - Whole run on the extracted core: the first is caught by test_forced_low (0 in all 150 samples), the second by hysteresis (40.2 to 53.3 mV, 5 of 10 values outside). Closed. A second entry, ``fault_comparator_ratio_model``, with the same patch and build, fails the own row model_hysteresis_max: the model's hysteresis reads 39.1 to 50.9 mV over the corners, 2 of 5 outside 15 to 45 mV. ``fault_testp_dead`` is listed under DR-11 and ``fault_counter_wrap`` under DR-2. Closed.
+   * - RV-6
+     - The CMFB's output device xmb was in triode at ss_cold (Vds 55 mV against a Vdsat of 80 mV, margin -25.5 mV at 1.35 V and -16 mV at 1.05 V), because the regular-Vt diode held VCMFB at 0.39 V. The output common mode sat 54 mV under VCMREF.
+     - high
+     - Low-Vt diode and common-mode load parts (the preamplifier's xm7b and xm8b redrawn with lvtn), a 15 uA source beside the diode so that the pair's gain into it doubles, the same load on xma's drain, lag resistor 1.2 to 1.5 kohm.
+     - Operating-point deck of the schematic at ss_cold, 1.35 V: xmb has 0.50 V of Vds (margin 430 mV), and the output common mode sits 7 mV under VCMREF. ``cmfb_loop`` on the extracted core (whole run of ``.ci/run`` on a clean clone): phase margin 58.9 degrees (ff_cold, 1.05 V) to 71.7 degrees. ``headroom`` now includes xmt, xma, xmb and the two new sources in the locked row's device list. Closed.
+   * - RV-7
+     - The VCASN replica's source xspc was in triode at 1.35 V (margin -5.7 mV at ss_cold, -30 mV at ss_hot) and carried 8.7 uA, so VCASN clamped near VDD - 0.14 V instead of following VCT.
+     - medium
+     - xspc mirrors its own diode at a quarter of the loads' density (Vdsat 0.10 V at ss_hot). The replica's input device runs at a tenth of the pair's density and the resistor gives the rest of the drop (0.14 V at tt), so VCASN moves less between the resistor corners.
+     - ``headroom`` on the extracted core (whole run): xspc's margin is 41.9 mV at ss_hot and 80.6 mV at ss_cold, both at 1.35 V, and it is the locked row's worst device at ss_hot. At plus 100 mV and 1.35 V the cascode M3 and the input device M1 have 20.1 and 40.7 mV at ss_hot and 36.4 and 26.9 mV at ff_hot (operating-point deck of the schematic). Closed.
+   * - RV-8
+     - signal_margin_mv and comp_margin_mv were nominal figures. In 30 samples at ss_hot, 1.35 V, on the extracted core they read -22.3 to 23.8 mV (6 of 30 below zero) and -11.9 to 23.8 mV (3 of 30 below zero).
+     - high
+     - Own rows signal_margin_mismatch and comp_margin_mismatch, 30 samples at ss_hot and ff_hot, both common modes. Three sizings (failure notes): the CMFB of RV-6, which cut the output common mode's sigma from 13.5 to 5.1 mV at ss_hot; VCMREF at 0.615 VDD, the VCASP branch in four units and the replica of RV-7; PMOS cascodes 40 to 60 um with their bias reference at the same density and VCASP raised.
+     - Whole run: the stack's margin is 2.6 mV (ss_hot, 1.05 V) to 64.7 mV over all 120 samples, and the comparator's 20.6 to 97.2 mV. Costs: the bias draws 40 uA more (VCASP branch and the replica source's diode), while the comparator's output stage draws 55 uA less while OUT is low, because the shorter loads of the delay work hold DP higher (operating points of the schematic at tt, before and after), so the supply current at 400 Mb/s went from 0.693 to 0.696 mA at tt (``prbs``); the preamplifier grew from 1233.8 to 1314.6 um2, and the offset sigma at tt rose from 2.08 to 2.83 mV. Closed.
+   * - RV-9
+     - The delay rows were nominal. In 30 samples at ss_hot, 1.35 V, tplh read 1.355 to 1.438 ns, while the slow hot resistor crossing gave 1.47 ns without mismatch.
+     - medium
+     - Own rows delay_rise_mismatch and delay_fall_mismatch, 30 samples at ss_hot, both common modes; ``make crossings`` samples ``delay`` 30 times at the slow hot crossing.
+     - Whole run: 1.264 to 1.412 ns rising and 1.273 to 1.380 ns falling. At the slow hot crossing (``make crossings``) 1.307 to 1.499 ns rising, the slowest in sample 15 at 1.05 V, and 1.301 to 1.457 ns falling. Closed as rows; the crossing's spread is carried under Delay.
+   * - RV-10
+     - The comparator's load rows were drawn A B B A on DN VDD DP VDD DN: DN had both outer strips and 4.79 um2 of drain against DP's 2.39 um2, and 9.5 fF of extracted wiring against 7.5 fF. Extraction carries no edge or stress parameter, so the mismatch samples could not show it.
+     - medium
+     - Each row is VDD, dummy, VDD DN VDD DP VDD, dummy, VDD, with DN and DP mirror images about the middle VDD strip; each device's two fingers sit either side of its own drain strip. The output-stage islands swapped, so that the DN and DP gate wiring has the same length.
+     - ``signoff extract``: 2.51 um2 of drain on DN and on DP, 7.9 and 7.6 fF of wiring. In the same step the loads went from 0.47 to 0.40 um; with the old bias and CMFB, the extracted delay at ss_hot went from 1.393 and 1.352 ns to 1.315 and 1.295 ns, and the offset sigma at tt from 2.08 to 2.03 mV (``signoff sim`` of ``delay`` and of ``trip`` with 30 samples). Closed.
+   * - Delay
+     - The slow hot crossing left 30 ps of the 1.5 ns for the gate, the detector's load and the macro's wiring.
+     - medium
+     - Aim: 1.20 ns at ss_hot, 1.30 ns at the slow hot crossing and 1.40 ns for the worst of 30 samples. Comparator loads 0.47 to 0.40 um (ratio 1.75), and the buffer's first inverter 1.5 and 3 um to 2.5 and 5 um. Tried and dropped: a 20 % larger comparator tail (20 ps on the schematic, the comparator's margin 13 mV lower and its hysteresis 10 % higher), loads 0.35 um at a ratio of 1.81 (the hysteresis spread over the corners widened, 17 mV at ff_hot), and the comparator's output stage at 0.6 and 0.8 of its size (no gain: the latch got faster and the output stage slower).
+     - Whole run: 1.342 ns at ss_hot, from 1.393 ns; the worst of 30 samples there 1.412 ns. ``make crossings``: 1.402 ns at the slow hot crossing, from 1.47 ns, and 1.499 ns for the slowest of its 30 samples. The aim is missed, and the wider PMOS cascodes of RV-8 took back about 20 ps of what the loads gave. The spread over samples at the crossing (190 ps) is wider than at ss_hot (150 ps) and was not traced to its devices; the offset sigma, which the comparator's loads now dominate (2.40 mV on the schematic at tt, 1.39 mV with the comparator's mismatch switched off), rose with the shorter loads. ``prbs800`` passes at every corner and both common modes as own rows. Open as an aim; every delay row is met.

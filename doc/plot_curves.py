@@ -88,9 +88,12 @@ def delay_plot(models, path):
     found = runs(out, "delay")
 
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
-    levels = np.geomspace(0.018, 0.4, 40)
     for number, corner in enumerate(("tt", "ss_hot")):
         model = receiver_from(models[corner], 1.05)
+        # the model's curve starts a fifth past its trip point, since near the
+        # trip point its decision leaves the simulated span
+        start = max(0.018, 1.2 * (abs(model.offset) + model.hysteresis / 2))
+        levels = np.geomspace(start, 0.4, 40)
         for edge, marker, name in (("rise", "o", "tplh_ns"), ("fall", "s", "tphl_ns")):
             curve = [model.delay(level, edge) * 1e9 for level in levels]
             axes.semilogx(levels * 1e3, curve, color=f"C{number}", linestyle="-" if edge == "rise" else "--",

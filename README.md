@@ -8,14 +8,14 @@ Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It terminates t
          | 2 x 53.6 ohm  |      | telescopic     |<--VCMFB-- silvar_cmfb (divider, error pair, lag network)
  PAD_N --+------+--------+      +----------------+                ^ OUTP/OUTN
                 |VCT                 ^ TESTP, TESTN steer a load slice between the outputs
-                +--> silvar_bias <-- IREF 10 uA: VBN VBP VCASN (follows VCT) VCASP VCMREF (0.625 VDD)
+                +--> silvar_bias <-- IREF 10 uA: VBN VBP VCASN (follows VCT) VCASP VCMREF (0.615 VDD)
 ```
 
 Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `spice/`, joined in `spice/silvar_rx.spice`. The preamplifier and the comparator are drawn by `layout/core.py` (`make gds` writes their GDS to `build/layout/`), and every row below simulates their extraction. The checker is `rtl/prbs7_checker.sv`, with its Icarus bench and reset test in `tb/` and its OpenROAD run in `flow/`. The Python model in `model/` takes its parameters from block runs at each corner and gives the BER bathtub, and `doc/datasheet.md` is the datasheet.
 
 ## Results
 
-The extracted columns are from one whole `signoff run signoff/silvar.toml` in the work tree, with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes. The model and checker rows came after that schematic run, so their schematic cells are empty. The model's rows come from the model bench, whose block runs and whole-receiver delay run simulate the extracted core too. The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its conditions and its source.
+The extracted columns are from one whole run of `.ci/run` on a fresh clone of the final tree (`signoff run signoff/silvar.toml` within it), with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes. The model's rows come from the model bench, whose block runs and whole-receiver delay run simulate the extracted core too. The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its conditions and its source.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -23,72 +23,80 @@ The extracted columns are from one whole `signoff run signoff/silvar.toml` in th
 | PRBS7 lock, tt alone | 1 | 1 | 1 | 1 | met |
 | PRBS7 errors at every corner | 0 | 0 | 0 | 0 (all corners) | met |
 | PRBS7 lock at every corner | 1 | 1 | 1 | 1 (all corners) | met |
-| Hysteresis | 15 to 45 mV | 19.7 mV (ff_hot), 29.0 mV (ss_hot) | 28.1 mV | 19.7 mV (ff_hot), 29.7 mV (ss_hot) | met |
-| Offset sigma, 30 samples at tt | 4 mV | 2.22 mV | 2.08 mV | 2.08 mV (1.05 V) | met |
-| Delay, rising | 1.5 ns | 1.20 ns (ss_hot) | 1.16 ns | 1.39 ns (ss_hot) | met |
-| Delay, falling | 1.5 ns | 1.17 ns (ss_hot) | 1.14 ns | 1.35 ns (ss_hot) | met |
-| Duty-cycle distortion | 250 ps | 61 ps (ss_hot) | 54 ps | 87 ps (ss_hot) | met |
+| Hysteresis | 15 to 45 mV | 21.0 mV (ff_hot), 34.1 mV (ss_hot) | 32.5 mV | 21.0 mV (ff_hot), 34.7 mV (ss_hot) | met |
+| Offset sigma, 30 samples at tt | 4 mV | 2.40 mV | 2.83 mV | 2.83 mV (1.05 V) | met |
+| Delay, rising | 1.5 ns | 1.16 ns (ss_hot) | 1.12 ns | 1.34 ns (ss_hot) | met |
+| Delay, falling | 1.5 ns | 1.15 ns (ss_hot) | 1.11 ns | 1.33 ns (ss_hot) | met |
+| Duty-cycle distortion | 250 ps | 61 ps (ss_cold) | 19 ps | 70 ps (ss_cold) | met |
 | Test mode, forced high, 30 samples at every corner | 1 | 1 (all 150) | 1 | 1 (all 150) | met |
 | Test mode, forced low, 30 samples at every corner | 1 | 1 (all 150) | 1 | 1 (all 150) | met |
-| Supply current at 400 Mb/s, checker excluded | 1.6 mA | 0.693 mA | 0.693 mA | (tt only) | met |
-| Preamplifier headroom at the operating point | 0 mV | 61.0 mV (ss_cold, 1.35 V) | 81.0 mV | 61.3 mV (ss_cold, 1.35 V) | met |
-| CMFB phase margin | 45 deg | 49.9 deg (ff_cold) | 52.8 deg | 49.1 deg (ff_hot) | met |
+| Supply current at 400 Mb/s, checker excluded | 1.6 mA | 0.696 mA | 0.696 mA | (tt only) | met |
+| Headroom at the operating point, the stack with the bias and CMFB devices | 0 mV | 41.9 mV (ss_hot, 1.35 V) | 90.7 mV | 41.9 mV (ss_hot, 1.35 V) | met |
+| CMFB phase margin | 45 deg | 58.7 deg (ff_cold) | 61.1 deg | 58.9 deg (ff_cold) | met |
 | Start-up, settling after the supply ramp | 1000 ns | 0 ns | 0 ns | 0 ns | met |
-| Model delay against the extracted transistors, at the same corner | 15 % | | 4.8 % | 6.8 % (ff_cold) | met |
-| Checker bench: failed cases of 9 | 0 | | 0 | (no corners) | met |
-| Checker reset test: outputs unknown after reset | 0 | | 0 | (no corners) | met |
-| Checker setup slack at 400 MHz, 5 % derate, worst of ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | | 0.11 ns (ss_n40C_1v60) | (flow corners) | met |
-| Checker hold slack | 0 ns | | 0.14 ns (ff_n40C_1v95) | (flow corners) | met |
-| Checker routing violations after detailed routing | 0 | | 0 | (flow) | met |
-| Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.43 mV (ff_hot) | 0.31 mV | 0.39 mV (ff_hot) | met |
+| Model delay against the extracted transistors, at the same corner | 15 % | 5.8 % (ff_cold) | 6.3 % | 7.2 % (ff_cold) | met |
+| Checker bench: failed cases of 9 | 0 | 0 | 0 | (no corners) | met |
+| Checker reset test: outputs unknown after reset | 0 | 0 | 0 | (no corners) | met |
+| Checker setup slack at 400 MHz, 5 % derate, worst of ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | 0.11 ns | 0.11 ns (ss_n40C_1v60) | (flow corners) | met |
+| Checker hold slack | 0 ns | 0.14 ns | 0.14 ns (ff_n40C_1v95) | (flow corners) | met |
+| Checker routing violations after detailed routing | 0 | 0 | 0 | (flow) | met |
+| Input noise (stretch, estimate from .noise of the preamplifier at the comparator's input; the comparator's own noise is not included) | 0.5 mV | 0.42 mV (ff_hot) | 0.30 mV | 0.37 mV (ff_hot) | met |
 | PRBS7 errors and lock at 800 Mb/s (stretch) | 0, 1 | 0, 1 | 0, 1 | (tt only) | met |
+
+The model's schematic cell is the model bench run on the schematic in that copy, whose block runs simulate the schematic too. The checker's rows are the same in both runs.
 
 The project adds rows of its own, judged in the same runs:
 
 | Row | Limit | Schematic | Extracted, tt | Extracted, range | Status |
 |---|---|---|---|---|---|
-| Trip midpoint shift with TESTP | 40 to 80 mV | 51.9 to 67.4 mV | 60.8 mV | 53.0 (ss_cold) to 68.0 mV (ss_hot) | met |
-| Trip midpoint shift with TESTN | 40 to 80 mV | 51.9 to 67.5 mV | 60.8 mV | 52.9 (ss_cold) to 68.0 mV (ss_hot) | met |
-| The two shifts, 30 samples at tt | 40 to 80 mV | 53.7 to 69.3 mV | | 54.1 to 69.5 mV | met |
-| Output common-mode move in a test state | 50 mV | 4.2 mV (ff_hot) | 2.5 mV | 4.5 mV (ff_hot) | met |
-| The same, 30 samples at tt | 50 mV | 4.3 mV | | 4.9 mV | met |
-| Offset sigma, 30 samples at ss_cold, ss_hot, ff_cold and ff_hot | 4 mV | 2.03 to 2.54 mV | | 1.93 (ss_cold) to 2.29 mV (ff_hot) | met |
-| Hysteresis in every one of those samples | 15 to 45 mV | 18.7 to 31.1 mV | | 17.9 (ff_hot) to 32.6 mV (ss_hot) | met |
+| Trip midpoint shift with TESTP | 40 to 80 mV | 51.5 to 66.2 mV | 59.9 mV | 52.5 (ss_cold) to 67.3 mV (ss_hot) | met |
+| Trip midpoint shift with TESTN | 40 to 80 mV | 51.4 to 66.2 mV | 60.0 mV | 52.5 (ss_cold) to 67.3 mV (ss_hot) | met |
+| The two shifts, 30 samples at tt | 40 to 80 mV | 52.9 to 68.8 mV | | 50.1 to 68.3 mV | met |
+| Output common-mode move in a test state | 50 mV | 0.89 mV | 0.54 mV | 0.92 mV (ff_hot) | met |
+| The same, 30 samples at tt | 50 mV | 1.75 mV | | 1.43 mV | met |
+| Offset sigma, 30 samples at ss_cold, ss_hot, ff_cold and ff_hot | 4 mV | 2.13 to 2.75 mV | | 2.62 (ss_cold) to 3.21 mV (ff_hot) | met |
+| Hysteresis in every one of those samples | 15 to 45 mV | 19.6 to 37.4 mV | | 19.1 (ff_hot) to 36.4 mV (ss_hot) | met |
+| Stack margin at plus and minus 100 mV, 30 samples at ss_hot and ff_hot | 0 mV | 3.4 mV (ss_hot, 1.35 V) | | 2.6 mV (ss_hot, 1.05 V) to 64.7 mV | met |
+| Comparator pair and tail margin, the same samples | 0 mV | 13.9 mV (ss_hot, 1.35 V) | | 20.6 mV (ss_hot, 1.35 V) to 97.2 mV | met |
+| Delay, rising, 30 samples at ss_hot | 1.5 ns | 1.11 to 1.19 ns | | 1.26 to 1.41 ns | met |
+| Delay, falling, 30 samples at ss_hot | 1.5 ns | 1.10 to 1.21 ns | | 1.27 to 1.38 ns | met |
+| PRBS7 errors and lock at 800 Mb/s at every corner | 0, 1 | 0, 1 | 0, 1 | 0, 1 (all corners) | met |
 | Termination, differential | 90 to 125 ohm | 90.8 to 124.4 ohm | 107.2 ohm | 90.8 (ff_cold) to 124.4 ohm (ss_hot) | met |
-| Model hysteresis at the input, at each end of the common-mode range | 15 to 45 mV | | 25.5 and 26.3 mV | 18.8 (ff_hot) to 27.8 mV (ss_hot) | met |
+| Model hysteresis at the input, at each end of the common-mode range | 15 to 45 mV | 20.0 to 32.0 mV | 29.4 and 30.3 mV | 19.9 (ff_hot) to 32.5 mV (ss_hot) | met |
 
-The termination is a schematic block in both columns. Two more configurations judge the views apart. `signoff/schematic.toml` holds the offset sigma from the schematic, which the specification asks for as well as the extracted one: 2.22 mV at tt and 2.22 mV at ss_hot over 30 samples (SIGNOFF PASS). `signoff/core.toml` runs DRC, LVS and extraction of the drawn cells and one row on each block alone, at tt, ss_cold and ff_hot, on the extraction (SIGNOFF PASS):
+The schematic copy was made before the test-mode bench was told that its common-mode move is printed in mV as it is, so signoff reported that row there as not measured; the 0.89 mV is its printed figure. The termination is a schematic block in both columns. Two more configurations judge the views apart. `signoff/schematic.toml` holds the offset sigma from the schematic, which the specification asks for as well as the extracted one: 2.40 mV at tt and 2.38 mV at ss_hot over 30 samples (SIGNOFF PASS). `signoff/core.toml` runs DRC, LVS and extraction of the drawn cells and one row on each block alone, at tt, ss_cold and ff_hot, on the extraction (SIGNOFF PASS):
 
 | Cell | Area | DRC (KLayout deck and Magic) | LVS | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| silvar_preamp | 1233.8 um2 | 0 errors | matched | differential gain with the CMFB, comparator load | 1.8 to 3.5 | 2.50 | 3.02 | 1.99 |
-| silvar_comp | 582.1 um2 | 0 errors | matched | the comparator's own hysteresis, alone about VCMREF | 30 to 90 mV | 64.6 mV | 71.1 mV | 37.4 mV |
+| silvar_preamp | 1314.6 um2 | 0 errors | matched | differential gain with the CMFB, comparator load | 1.8 to 3.5 | 2.48 | 2.98 | 1.97 |
+| silvar_comp | 582.1 um2 | 0 errors | matched | the comparator's own hysteresis, alone about VCMREF | 30 to 90 mV | 73.5 mV | 81.9 mV | 39.4 mV |
 
-The areas are signoff's area_um2 figures. The receiver's hysteresis is the comparator's own divided by the preamplifier's gain, so each block is held to the window that keeps the quotient within 15 to 45 mV. The preamplifier's bandwidth from the same bench is 968 MHz at tt, 837 MHz at ss_cold and 1020 MHz at ff_hot.
+The areas are signoff's area_um2 figures. The receiver's hysteresis is the comparator's own divided by the preamplifier's gain, so each block is held to the window that keeps the quotient within 15 to 45 mV. The preamplifier's bandwidth from the same bench is 873 MHz at tt, 776 MHz at ss_cold and 946 MHz at ff_hot.
 
-At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, -20 C with high resistors), at both common modes, `make crossings` runs every block's benches with `signoff sim` on the extracted core:
+At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, -20 C with high resistors), at both common modes, `make crossings` runs every block's benches with `signoff sim` on the extracted core, and `delay` with 30 samples at the slow hot one:
 
 | Bench | Slow hot, low resistors | Fast cold, high resistors |
 |---|---|---|
-| `prbs`: errors, lock, supply current | 0, 1, 0.64 to 0.65 mA | 0, 1, 0.73 to 0.74 mA |
-| `trip`: hysteresis | 36.1 to 36.8 mV | 20.9 to 21.7 mV |
-| `delay`: worst edge | 1.47 ns | 0.97 ns |
-| `dcd` | 110 ps | 29 ps |
-| `testmode`: both states forced, common-mode move | yes, 8.4 mV | yes, 1.2 mV |
-| `testshift`: TESTP, TESTN | 67.2, 67.2 mV | 54.5, 54.5 mV |
-| `headroom`: margin, signal margin, comparator margin | 17.8, 7.0, 22.9 mV | 136.3, 132.2, 263.7 mV |
-| `cmfb_loop`: phase margin | 48.9 deg | 57.1 deg |
+| `prbs`: errors, lock, supply current | 0, 1, 0.65 to 0.66 mA | 0, 1, 0.72 to 0.73 mA |
+| `trip`: hysteresis | 42.1 to 43.1 mV | 23.7 to 24.5 mV |
+| `delay`: worst edge | 1.40 ns | 0.94 ns |
+| `delay`: worst edge in 30 samples | 1.50 ns (1.499, rising, 1.05 V) | |
+| `dcd` | 59 ps | 2.5 ps |
+| `testmode`: both states forced, common-mode move | yes, 1.3 mV | yes, 0.4 mV |
+| `testshift`: TESTP, TESTN | 66.8, 66.6 mV | 53.6, 53.7 mV |
+| `headroom`: margin, signal margin, comparator margin | 38.6, 14.0, 32.1 mV | 135.4, 111.0, 307.7 mV |
+| `cmfb_loop`: phase margin | 61.1 deg | 62.8 deg |
 | `startup`: settling | 0 ns | 0 ns |
-| `noise`: preamplifier gain, input noise | 1.90, 0.40 mV | 3.17, 0.25 mV |
-| `comp`: the comparator's own hysteresis | 65.4 mV | 61.9 mV |
+| `noise`: preamplifier gain, input noise | 1.89, 0.38 mV | 3.13, 0.25 mV |
+| `comp`: the comparator's own hysteresis | 76.0 mV | 68.6 mV |
 
-The slow hot crossing is the tightest point of the delay, 1.47 ns against 1.5 ns. The supply current is 0.693 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+The slow hot crossing is the tightest point of the delay, 1.40 ns against 1.5 ns, and of the hysteresis, 43.1 mV against 45 mV, because its low resistors lower the preamplifier's gain. In 30 mismatch samples there, the slowest part reaches 1.499 ns, so a part at the edge of the spread has almost none of the room left that the second stage's gate and the macro's wiring will need (design review table, Delay). The supply current is 0.696 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. It is empty.
 
 ## Layout
 
 ![The drawn core](doc/core_layout.png)
 
-`layout/core.py` draws both cells with klayout.db, layer by layer, as rows of fingers with met2 buses across each row and met3 trunks between rows. The preamplifier (left, 16.2 by 76.3 um) stacks its tail, the input pair, the NMOS cascodes, then in its well the PMOS cascodes, the loads and the test-slice switches, every pair of devices mirrored about the centre line. The input pair is a common centroid of four 10 um fingers a device, A B B A over B A A B about shared TAIL strips, with a dummy on VSS at each end of each row, and the tail's 20 fingers keep the IREF unit's 2 um. The comparator (right, 15.4 by 37.7 um) has its three degeneration resistors at the bottom, its split tail in pairs of fingers, the input pair as four single-finger islands in A B B A, and in its well the cross-coupled and diode loads, each A B B A, in two rows that share their strips so that the latch nodes DN and DP stay short. In each cell the NMOS devices sit inside one substrate tap ring and the PMOS devices inside one well tap ring, on one VSS and one VDD. `make plots` redraws the picture from the GDS with `doc/plot_layout.py`.
+`layout/core.py` draws both cells with klayout.db, layer by layer, as rows of fingers with met2 buses across each row and met3 trunks between rows. The preamplifier (left, 16.2 by 81.3 um) stacks its tail, the input pair, the NMOS cascodes, then in its well the PMOS cascodes, the loads and the test-slice switches, every pair of devices mirrored about the centre line. The input pair is a common centroid of four 10 um fingers a device, A B B A over B A A B about shared TAIL strips, with a dummy on VSS at each end of each row, and the tail's 20 fingers keep the IREF unit's 2 um. The comparator (right, 15.4 by 37.7 um) has its three degeneration resistors at the bottom, its split tail in pairs of fingers, the input pair as four single-finger islands in A B B A, and in its well the cross-coupled and diode loads in two rows that share their strips, so that the latch nodes DN and DP stay short. Each row is VDD, dummy, VDD DN VDD DP VDD, dummy, VDD: DN and DP are mirror images about the middle VDD strip with equal drain area and edges, each device's two fingers sit either side of its own drain strip, and the dummies on VDD keep every active finger off the diffusion's edge. In each cell the NMOS devices sit inside one substrate tap ring and the PMOS devices inside one well tap ring, on one VSS and one VDD. `make plots` redraws the picture from the GDS with `doc/plot_layout.py`.
 
 ## Set-up
 
@@ -103,7 +111,7 @@ make check   # builds the checker bench and the core from source and runs signof
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list is empty.
 
-`.ci/run` on a fresh clone of the final tree, with an empty HOME, took 22 min 1 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 9 s, `signoff/schematic.toml` 24 s and `signoff/silvar.toml` 1285 s, of which its spec check on the extracted core took 664 s and its faults check 620 s. Its 780, 6 and 4 values equal those that the tables above and the datasheet quote, which came from a `make check` on a copy of the tree before the checker's timing was closed (21 min 36 s, 112 CPU minutes), except the checker's setup and hold slack, which are from the final run. An earlier clean-clone run of that tree took 28 min 51 s while other jobs used two to three of the cores beside it. The faults check is the longest part, because fault_testn_steering and fault_testp_dead each run test mode in 30 samples at five corners, and fault_comparator_ratio_model runs the model bench at five corners. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
+`.ci/run` on a fresh clone of the final tree, with an empty HOME and nothing else running, took 21 min 51 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 6 s, `signoff/schematic.toml` 21 s and `signoff/silvar.toml` 1281 s, of which its spec check on the extracted core took 796 s and its faults check 485 s. The 30-sample delay rows at ss_hot are the dearest new part of the spec check (about 30 CPU minutes), and the test-pin faults, now aimed at the shift rows with five runs each instead of the forced-state rows with 150, took back about 140 s of the faults check. fault_comparator_ratio_model runs the model bench at five corners, and is the longest fault. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 
@@ -111,17 +119,20 @@ Where simulation moved a figure of the plan, the design follows the simulation:
 
 | Figure | Plan | Built | Why |
 |---|---|---|---|
-| VCMREF | VDD - 0.55 V | 0.625 VDD, from equal res_high_po units | the middle of the output window stays near this fraction of VDD at every corner, while an IR drop moved the wrong way over process |
+| VCMREF | VDD - 0.55 V | 8/13 VDD (0.615), from equal res_high_po units | the middle of the output window stays near this fraction of VDD at every corner, while an IR drop moved the wrong way over process |
 | Preamplifier gain | 3.5 | 2.50 at tt, 1.96 at ff_hot, 3.07 at ss_cold (`noise` bench) | a smaller swing keeps the stack in saturation at plus and minus 100 mV at 1.35 V common mode and 1.62 V |
 | Divider, a side | 2.9 kohm | 1.66 kohm at tt | sets that gain with gm1 at 1.34 to 1.73 mS (`headroom` bench) |
 | NMOS cascodes | | 48 um | the input device's drain keeps its room at plus and minus 100 mV at 1.35 V common mode |
 | Test slice | 36 uA | 44 uA at tt (`headroom` bench) | gm1 is 1.5 mS at tt rather than 1.2 mS, and the slice is sized for 60 mV at the input |
-| Comparator cross-coupled ratio | 2 to 2.5 | 1.62, loads 0.47 um long | with the degeneration below, centres the hysteresis between 15 and 45 mV over the corners and the resistor crossings |
+| PMOS cascodes | | 60 um, their bias reference at the same density | a lower Vdsat frees room at the top of the output window, which VCASP gives to the cascodes at the signal's peak |
+| VCASP reference | 10 uA | 40 uA in four units and a 1.41 um wide resistor | its mismatch moved the cascodes' margin one for one |
+| VCASN replica | input device at the pair's density, 0.27 V in a resistor | input device at a tenth of that density, 0.14 V in the resistor, its PMOS source from its own low-density diode | less of the drop follows the resistor corners, and the source stays saturated at 1.35 V and 1.62 V |
+| Comparator cross-coupled ratio | 2 to 2.5 | 1.75, loads 0.40 um long | with the degeneration below, centres the hysteresis between 15 and 45 mV over the corners and the resistor crossings; the shorter loads hold the pair's drains higher and answer faster |
 | Comparator tail | one 300 uA source | two 100 uA sources with 630 ohm of res_high_po between the sources | part of the comparator's own hysteresis follows the divider's poly, and so the gain, over the resistor corners |
 | Comparator input pair | regular Vt | low Vt | the preamplifier's output common mode is 0.96 V at ss_cold and 1.35 V (`headroom` bench), where a regular pair put the comparator's tail in triode |
 | Comparator pair and loads | one finger each | two fingers each, drawn A B B A | they set the offset and the hysteresis, so they are interdigitated in the layout |
-| CMFB | differential pair | pair with a 1.2 kohm and 5 pF lag network at VCMFB | holds the output common mode within 60 mV of VCMREF (`headroom` bench) and the loop's phase margin above 49 degrees (`cmfb_loop` bench) |
+| CMFB | differential pair | pair into a low-Vt diode beside a 15 uA source, the same load on both sides, a 1.5 kohm and 5 pF lag network at VCMFB | the pair's gain into the shunted diode is twice a plain diode's, so the output common mode's sigma is 5 mV rather than 13.5 mV at ss_hot (`headroom` with 30 samples), and the loop's phase margin stays above 58 degrees (`cmfb_loop` bench) |
 
-Before the core was drawn, the comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner on the schematic (the comparator alone, driven about VCMREF), was 68.9 mV at tt, 76.3 mV at ss_cold, 75.9 mV at ss_hot, 58.4 mV at ff_cold and 39.6 mV at ff_hot. The other figures in this section are from the last whole run on the schematic before the core was drawn, and the divider's resistance from an operating point of the resistor alone at tt.
+Before the core was drawn, the comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner on the schematic (the comparator alone, driven about VCMREF), was 68.9 mV at tt, 76.3 mV at ss_cold, 75.9 mV at ss_hot, 58.4 mV at ff_cold and 39.6 mV at ff_hot. The gain, divider, cascode and test-slice figures in this section are from the last whole run on the schematic before the core was drawn, and the divider's resistance from an operating point of the resistor alone at tt; the output common mode's sigma is from `headroom` with a sampled row in a copy of the configuration, on the extracted core before and on the schematic after the CMFB change.
 
 The design review table is in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.

@@ -1,6 +1,6 @@
 # Silvar LVDS receiver
 
-Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.5 times, and a continuous-time comparator with 27 to 28 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). An inverter buffer drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path.
+Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.5 times, and a continuous-time comparator with 31 to 32 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). An inverter buffer drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path.
 
 ```
  PAD_P --+---------------+      +----------------+
@@ -11,7 +11,7 @@ Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the 
                 +--> silvar_bias <-- IREF 10 uA
 ```
 
-Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1233.8 and 582.1 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB and buffer from their schematics and estimated wire between the blocks.
+Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1314.6 and 582.1 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB and buffer from their schematics and estimated wire between the blocks.
 
 ## Pins
 
@@ -63,33 +63,36 @@ Min and max are over the five corners and both common modes, and typ is tt (both
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors | 254 bits at 400 Mb/s, 100 mV | | 0 | 0 | bits | extracted, every corner |
 | Checker lock at the end of the PRBS7 run | as above, lock within 40 bits | 1 | 1 | | | extracted, every corner |
-| PRBS7 bit errors at 800 Mb/s | tt only | | 0 | | bits | extracted |
-| Hysteresis, input-referred | slow triangle | 19.7 (ff_hot) | 28.1, 27.2 | 29.7 (ss_hot) | mV | extracted |
-| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 17.9 | | 32.6 | mV | extracted |
-| Hysteresis, model | comparator's own over the preamplifier's gain | 18.8 (ff_hot) | 25.5, 26.3 | 27.8 (ss_hot) | mV | model |
-| Offset sigma | 30 samples at tt | | 2.04, 2.08 | | mV | extracted |
-| Offset sigma | 30 samples at tt and ss_hot | | 2.22 | 2.22 | mV | schematic |
-| Offset sigma, other corners | 30 samples at each | 1.93 (ss_cold) | | 2.29 (ff_hot) | mV | extracted |
-| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.97 (ff_cold) | 1.16, 1.15 | 1.39 (ss_hot) | ns | extracted |
-| Propagation delay, falling | as above | 0.95 (ff_cold) | 1.14, 1.12 | 1.35 (ss_hot) | ns | extracted |
-| Propagation delay, model | as above | 0.90 (ff_cold) | 1.09 to 1.12 | 1.36 (ss_hot) | ns | model |
-| Model delay against the transistors | each edge, both common modes | 2.3 (ss_hot) | 4.8 | 6.8 (ff_cold) | % | model and extracted |
-| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 16 (ss_cold) | 54, 51 | 87 (ss_hot) | ps | extracted |
-| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2444 (ss_cold) | 2488, 2490 | | ps | model |
-| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.25 (ss_cold) | 0.31 | 0.39 (ff_hot) | mV | extracted |
-| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.683, 0.693 | | mA | extracted |
+| PRBS7 bit errors at 800 Mb/s | 254 bits, 100 mV, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
+| Hysteresis, input-referred | slow triangle | 21.0 (ff_hot) | 32.5, 31.5 | 34.7 (ss_hot) | mV | extracted |
+| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 19.1 | | 36.4 | mV | extracted |
+| Hysteresis, model | comparator's own over the preamplifier's gain | 19.9 (ff_hot) | 29.4, 30.3 | 32.5 (ss_hot) | mV | model |
+| Offset sigma | 30 samples at tt | | 2.83, 2.79 | | mV | extracted |
+| Offset sigma | 30 samples at tt and ss_hot | | 2.40, 2.33 | 2.38 (ss_hot) | mV | schematic |
+| Offset sigma, other corners | 30 samples at each | 2.62 (ss_cold) | | 3.21 (ff_hot) | mV | extracted |
+| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.93 (ff_cold) | 1.12, 1.10 | 1.34 (ss_hot) | ns | extracted |
+| Propagation delay, falling | as above | 0.93 (ff_cold) | 1.11, 1.10 | 1.33 (ss_hot) | ns | extracted |
+| Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling | 1.26 | | 1.41 | ns | extracted |
+| Propagation delay, model | as above | 0.86 (ff_cold) | 1.05 to 1.07 | 1.30 (ss_hot) | ns | model |
+| Model delay against the transistors | each edge, both common modes | 3.5 (ss_cold) | 6.3 | 7.2 (ff_cold) | % | model and extracted |
+| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 4.6 (ff_cold) | 19, 17 | 70 (ss_cold) | ps | extracted |
+| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2422 (ss_cold) | 2465 | | ps | model |
+| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.24 (ss_cold) | 0.30 | 0.37 (ff_hot) | mV | extracted |
+| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.686, 0.696 | | mA | extracted |
 | Termination, differential | | 90.8 (ff_cold) | 107.2 | 124.4 (ss_hot) | ohm | schematic |
-| Trip shift with TESTP, with TESTN | pads shorted | 52.9 (ss_cold) | 60.8 | 68.0 (ss_hot) | mV | extracted |
-| The same in every mismatch sample | 30 samples at tt | 54.1 | | 69.5 | mV | extracted |
-| Output common-mode move in a test state | | 2.1 (ff_cold) | 2.5 | 4.5 (ff_hot) | mV | extracted |
-| Preamplifier headroom, smallest Vds - Vdsat | operating point | 61.3 (ss_cold, 1.35 V) | 81.0, 83.4 | | mV | extracted |
-| CMFB loop phase margin | | 49.1 (ff_hot) | 52.8, 57.1 | 76.7 (ss_cold) | deg | extracted |
+| Trip shift with TESTP, with TESTN | pads shorted | 52.5 (ss_cold) | 59.9, 60.0 | 67.3 (ss_hot) | mV | extracted |
+| The same in every mismatch sample | 30 samples at tt | 50.1 | | 68.3 | mV | extracted |
+| Output common-mode move in a test state | | 0.50 (ff_cold) | 0.54 | 0.92 (ff_hot) | mV | extracted |
+| Headroom, smallest Vds - Vdsat | operating point, the stack with the bias and CMFB devices | 41.9 (ss_hot, 1.35 V) | 93.6, 90.7 | | mV | extracted |
+| Stack margin at plus and minus 100 mV, in every mismatch sample | 30 samples at ss_hot and ff_hot | 2.6 (ss_hot, 1.05 V) | | 64.7 | mV | extracted |
+| Comparator pair and tail margin, in every mismatch sample | as above | 20.6 (ss_hot, 1.35 V) | | 97.2 | mV | extracted |
+| CMFB loop phase margin | | 58.9 (ff_cold) | 61.1, 63.2 | 71.7 (ss_cold) | deg | extracted |
 | Start-up, settling after the supply ramp | VDD and IREF from zero in 1 us | | 0 | 0 | ns | extracted |
-| Preamplifier gain with its CMFB | comparator load | 1.99 (ff_hot) | 2.50 | 3.02 (ss_cold) | | block |
-| Preamplifier bandwidth | as above | 837 (ss_cold) | 968 | 1020 (ff_hot) | MHz | block |
-| Comparator's own hysteresis | alone, about VCMREF | 37.4 (ff_hot) | 64.6 | 71.1 (ss_cold) | mV | block |
+| Preamplifier gain with its CMFB | comparator load | 1.97 (ff_hot) | 2.48 | 2.98 (ss_cold) | | block |
+| Preamplifier bandwidth | as above | 776 (ss_cold) | 873 | 946 (ff_hot) | MHz | block |
+| Comparator's own hysteresis | alone, about VCMREF | 39.4 (ff_hot) | 73.5 | 81.9 (ss_cold) | mV | block |
 
-At the two resistor crossings that no corner holds, `make crossings` on the extracted core gives 0 errors with lock, hysteresis 20.9 to 36.8 mV and a worst delay of 1.47 ns (ss at 1.62 V and 85 C with low resistors), which is the tightest figure of the design against the specification's 1.5 ns. The README lists every bench there.
+At the two resistor crossings that no corner holds, `make crossings` on the extracted core gives 0 errors with lock, hysteresis 23.7 to 43.1 mV and a worst delay of 1.40 ns (ss at 1.62 V and 85 C with low resistors). In 30 mismatch samples there the slowest part takes 1.499 ns, which is the tightest figure of the design against the specification's 1.5 ns, and the hysteresis of 43.1 mV is the closest to its 45 mV limit. The README lists every bench there.
 
 ## Test procedure for a production tester
 
@@ -100,7 +103,7 @@ The test mode checks the gain path and screens a large offset with DC levels alo
 3. Lower TESTN and raise TESTP. OUT must go high.
 4. Lower TESTP and raise TESTN again. OUT must go low.
 
-Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.9 to 68.0 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
+Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.5 to 67.3 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
 
 ## The checker
 
@@ -130,19 +133,19 @@ The model bench runs all its block decks through the corner's models and cells, 
 
 | Corner | A | f3dB (MHz) | Trip points (mV) | Law n, rise and fall | Model delay (ns) | Transistors (ns) | Error (%) | Eye at 1e-12 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.45, 2.53 | 930, 964 | +32.1, -32.5 | 0.57, 0.59 | 1.09 to 1.12 | 1.12 to 1.16 | 4.8 | 2488 |
-| ss_cold | 2.95, 3.05 | 832, 869 | +35.4, -35.7 | 0.57, 0.59 | 1.08 to 1.15 | 1.13 to 1.15 | 4.5 | 2444 |
-| ss_hot | 2.52, 2.57 | 773, 735 | +34.8, -35.1 | 0.57, 0.59 | 1.33 to 1.36 | 1.35 to 1.39 | 2.3 | 2457 |
-| ff_cold | 2.32, 2.40 | 1186, 1189 | +27.9, -28.3 | 0.60, 0.63 | 0.90 to 0.94 | 0.95 to 0.99 | 6.8 | 2471 |
-| ff_hot | 1.96, 1.99 | 1022, 965 | +18.7, -18.7 | 0.60, 0.60 | 1.17 to 1.21 | 1.21 to 1.24 | 3.4 | 2445 |
+| tt | 2.43, 2.50 | 908, 872 | +36.5, -37.0 | 0.57, 0.60 | 1.05 to 1.07 | 1.10 to 1.12 | 6.3 | 2465 |
+| ss_cold | 2.92, 3.02 | 775, 778 | +40.6, -41.3 | 0.55, 0.57 | 1.05 to 1.13 | 1.08 to 1.14 | 3.5 | 2422 |
+| ss_hot | 2.49, 2.57 | 701, 712 | +40.7, -40.4 | 0.54, 0.59 | 1.28 to 1.30 | 1.32 to 1.34 | 4.2 | 2485 |
+| ff_cold | 2.30, 2.37 | 1122, 1125 | +31.5, -31.5 | 0.60, 0.65 | 0.86 to 0.91 | 0.93 to 0.95 | 7.2 | 2461 |
+| ff_hot | 1.94, 1.98 | 948, 910 | +19.6, -19.7 | 0.58, 0.58 | 1.10 to 1.13 | 1.15 to 1.18 | 4.6 | 2453 |
 
-The model's data-dependent delay is under 0.4 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 2 to 48 ps, against 16 to 87 ps from the `dcd` bench on the transistors, so the model's eye can be wider than the transistors' by up to about 60 ps. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.37 to 3.40 ns).
+The model's data-dependent delay is under 0.2 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 0.6 to 69 ps, against 4.6 to 70 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.30 to 3.36 ns, `make bathtub`).
 
 ![Trip points](trip_points.png)
 
 ![Delay against input](delay_overdrive.png)
 
-From 20 to 100 mV the model follows the extracted receiver within 5.1 % at tt and ss_hot (1.05 V common mode). Above about 150 mV the transistors slow again, to 1.10 ns at 400 mV at tt against the model's 0.67 ns, which the linear one-pole model does not follow. The likely causes are the preamplifier's output limiting and the comparator starting from deeper in its settled state, which these runs do not separate. The model's law is fitted for 100 mV and is used there.
+From 20 to 100 mV the model follows the extracted receiver within 6.3 % at tt and ss_hot (1.05 V common mode). Above about 150 mV the transistors slow again, to 1.08 ns at 400 mV at tt against the model's 0.65 ns, which the linear one-pole model does not follow. The likely causes are the preamplifier's output limiting and the comparator starting from deeper in its settled state, which these runs do not separate. The model's law is fitted for 100 mV and is used there.
 
 ![Bathtub](bathtub.png)
 
@@ -152,11 +155,12 @@ From 20 to 100 mV the model follows the extracted receiver within 5.1 % at tt an
 
 ![The drawn core](core_layout.png)
 
-The preamplifier (16.2 by 76.3 um) and the comparator (15.4 by 37.7 um) are drawn by `layout/core.py` with klayout.db. Both are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS. The input pair is a common centroid with dummies, and the tail, loads and comparator pairs are interdigitated inside tap rings. No LEF is written for the cells.
+The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 37.7 um) are drawn by `layout/core.py` with klayout.db. Both are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS. The input pair is a common centroid with dummies, and the tail, loads and comparator pairs are interdigitated inside tap rings. The comparator's load rows have a dummy on VDD at each end, and their latch nodes DN and DP are mirror images with equal drain area. No LEF is written for the cells.
 
 ## Not covered
 
 - The termination, bias, CMFB and buffer are simulated from their schematics with estimated wire, and are not drawn.
+- The headroom bench reads each device's Vdsat from a copy of the device held at its terminal voltages, because extraction renumbers the devices. Under mismatch the copy draws its own threshold, so a sampled margin carries an error of about that threshold's sigma (2 to 3 mV for the PMOS cascodes and the comparator's pair).
 - The noise figure leaves out the comparator's own noise, and ngspice's devices are silent in transient, so noise enters the BER through the model alone.
 - The checker's layout is not checked by LVS, since the flow's `make lvs` fails as installed.
 - The checker bench has no case for an error right after a block boundary that follows a block of seven errors, and none for the block counters during hold. A random comparison of the checker against its earlier RTL delayed by two clocks (3 million clocks with holds, resets and slips, run outside the project) found no difference, but it is not a bench of the project.
