@@ -90,7 +90,7 @@ At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, 
 | `noise`: preamplifier gain, input noise | 1.89, 0.38 mV | 3.13, 0.25 mV |
 | `comp`: the comparator's own hysteresis | 76.0 mV | 68.6 mV |
 
-The slow hot crossing is the tightest point of the delay, 1.40 ns against 1.5 ns, and of the hysteresis, 43.1 mV against 45 mV, because its low resistors lower the preamplifier's gain. In 30 mismatch samples there, the slowest part reaches 1.499 ns, so a part at the edge of the spread has almost none of the room left that the second stage's gate and the macro's wiring will need (design review table, Delay). The supply current is 0.696 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. It is empty.
+The slow hot crossing is the tightest point of the delay, 1.40 ns against 1.5 ns, and of the hysteresis, 43.1 mV against 45 mV, because its low resistors lower the preamplifier's gain. In 30 mismatch samples there, the slowest part reaches 1.499 ns, so a part at the edge of the spread has almost none of the room left that the second stage's gate and the macro's wiring will need (design review table, Delay). The supply current is 0.696 mA against the plan's 0.7 mA budget. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. No row of signoff's checks stands there; it lists the power-down mode, the fail-safe detector, their two planted faults and the rest of the macro's layout, which are not built yet.
 
 ## Layout
 
@@ -109,7 +109,7 @@ make check   # builds the checker bench and the core from source and runs signof
 
 `make corners` runs every bench at every corner, `make mc` the mismatch benches and `make crossings` every block's benches at the resistor crossings that no corner holds, all outside the whole run. `make gds` draws the core, and `make layout` draws it, signs off `signoff/core.toml` (DRC, LVS, extraction and the two block rows) and runs the receiver's short benches on the extraction at tt. `make bathtub` runs the model bench at every corner (about 2 minutes on 5 cores) and prints and plots BER against the sampling instant at 100 mV and 400 Mb/s from the model, at tt and at the worst corner, into `build/bathtub/`. `make bist` runs the checker's Icarus bench, its reset test and its OpenROAD flow (`flow/run.sh`, about 2 minutes). `make test` runs the short tests of the model's waveform code, and `make plots` redraws the pictures in `doc/` from fresh runs (about 10 minutes).
 
-The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list is empty.
+The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list holds only the parts of the second and third stages that are not built.
 
 `.ci/run` on a fresh clone of the final tree, with an empty HOME and nothing else running, took 21 min 51 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 6 s, `signoff/schematic.toml` 21 s and `signoff/silvar.toml` 1281 s, of which its spec check on the extracted core took 796 s and its faults check 485 s. The 30-sample delay rows at ss_hot are the dearest new part of the spec check (about 30 CPU minutes), and the test-pin faults, now aimed at the shift rows with five runs each instead of the forced-state rows with 150, took back about 140 s of the faults check. fault_comparator_ratio_model runs the model bench at five corners, and is the longest fault. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
