@@ -64,7 +64,7 @@ xbi_sbp bi_sbp_d bi_sbp_g bi_sbp_s bi_sbp_b sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0
 xt_bi_m7r xrx.xbias.ar xrx.vbp vdd vdd bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b terminals
 xbi_m7r bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xt_bi_m5r xrx.vbp xrx.vcasp xrx.xbias.ar vdd bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b terminals
-xbi_m5r bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbi_m5r bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xt_bi_scp xrx.vcasp iref 0 0 bi_scp_d bi_scp_g bi_scp_s bi_scp_b terminals
 xbi_scp bi_scp_d bi_scp_g bi_scp_s bi_scp_b sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xt_bi_sbr xrx.xbias.vbr iref 0 0 bi_sbr_d bi_sbr_g bi_sbr_s bi_sbr_b terminals

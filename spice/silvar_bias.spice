@@ -22,7 +22,8 @@ xscp VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1
 * the cascodes' density. m1r runs at a tenth of the input pair's density, so fr
 * sits above the pair's tail node by a Vgs difference that does not follow the
 * resistor corners; rd (0.14 V at tt) adds the rest of the pair's drain room.
-* With the drop all in rd, VCASN moved 60 mV between the resistor corners.
+* With the whole drop in rd (0.27 V), it moved by a quarter of itself between
+* the resistor corners.
 
 * replica source from its own low-density diode: at the loads' density its
 * Vdsat of 0.17 V at ss_hot left it in triode with VCASN near VDD - 0.14 V

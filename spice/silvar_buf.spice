@@ -2,7 +2,7 @@
 
 .subckt silvar_buf IN OUT VDD VSS
 
-* first inverter, small to load the comparator lightly
+* first inverter, small beside the comparator's output stage that drives it
 xn1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xp1 MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

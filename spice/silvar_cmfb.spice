@@ -16,8 +16,9 @@ xmb VCMFB VCMREF CT VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.
 * Load: a low-Vt diode at the common-mode parts' density, mirrored six times
 * into each, beside a 15 uA source from VBP that carries most of the pair's
 * current. The diode then takes only about 7 uA at tt, so the pair's gain into it is
-* about twice that of a plain diode and current mismatch in the loads moves the
-* output common mode half as far. Low Vt holds VCMFB near 0.8 V at ss_cold,
+* about twice that of a plain diode (the loop's DC gain rose from about 107 to
+* 226 at ss_cold), and current mismatch in the loads moves the output common
+* mode about half as far. Low Vt holds VCMFB near 0.8 V at ss_cold,
 * where a regular-Vt diode put it at 0.39 V and xmb 25 mV into triode.
 xmx VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsx VCMFB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
