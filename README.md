@@ -111,7 +111,7 @@ make check   # builds the checker bench and the core from source and runs signof
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list holds only the parts of the second and third stages that are not built.
 
-`.ci/run` on a fresh clone of the final tree, with an empty HOME and nothing else running, took 21 min 51 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 6 s, `signoff/schematic.toml` 21 s and `signoff/silvar.toml` 1281 s, of which its spec check on the extracted core took 796 s and its faults check 485 s. The 30-sample delay rows at ss_hot are the dearest new part of the spec check (about 30 CPU minutes), and the test-pin faults, now aimed at the shift rows with five runs each instead of the forced-state rows with 150, took back about 140 s of the faults check. fault_comparator_ratio_model runs the model bench at five corners, and is the longest fault. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
+`.ci/run` on a fresh clone of the final tree, with an empty HOME and nothing else running, took 21 min 0 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 8 s, `signoff/schematic.toml` 18 s and `signoff/silvar.toml` 1231 s, of which its spec check on the extracted core took 748 s and its faults check 483 s. Its 1160 values equal those of the run that the tables above quote (21 min 51 s, on the same circuit before the last edits to comments, documents and one device copy of the headroom bench whose margin never binds). The 30-sample delay rows at ss_hot are the dearest new part of the spec check (about 30 CPU minutes), and the test-pin faults, now aimed at the shift rows with five runs each instead of the forced-state rows with 150, took back about 140 s of the faults check. fault_comparator_ratio_model runs the model bench at five corners, and is the longest fault. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 
@@ -130,7 +130,7 @@ Where simulation moved a figure of the plan, the design follows the simulation:
 | Comparator cross-coupled ratio | 2 to 2.5 | 1.75, loads 0.40 um long | with the degeneration below, centres the hysteresis between 15 and 45 mV over the corners and the resistor crossings; the shorter loads hold the pair's drains higher and answer faster |
 | Comparator tail | one 300 uA source | two 100 uA sources with 630 ohm of res_high_po between the sources | part of the comparator's own hysteresis follows the divider's poly, and so the gain, over the resistor corners |
 | Comparator input pair | regular Vt | low Vt | the preamplifier's output common mode is 0.96 V at ss_cold and 1.35 V (`headroom` bench), where a regular pair put the comparator's tail in triode |
-| Comparator pair and loads | one finger each | two fingers each, drawn A B B A | they set the offset and the hysteresis, so they are interdigitated in the layout |
+| Comparator pair and loads | one finger each | two fingers each; the pair drawn A B B A, each load's two fingers about its own drain strip, with a dummy at each end of the load rows | they set the offset and the hysteresis, so the pair is interdigitated and the latch nodes DN and DP see the same drain area, edges and wiring |
 | CMFB | differential pair | pair into a low-Vt diode beside a 15 uA source, the same load on both sides, a 1.5 kohm and 5 pF lag network at VCMFB | the pair's gain into the shunted diode is twice a plain diode's, so the output common mode's sigma is 5 mV rather than 13.5 mV at ss_hot (`headroom` with 30 samples), and the loop's phase margin stays above 58 degrees (`cmfb_loop` bench) |
 
 Before the core was drawn, the comparator's own hysteresis, from `signoff sim signoff/silvar.toml comp` at each corner on the schematic (the comparator alone, driven about VCMREF), was 68.9 mV at tt, 76.3 mV at ss_cold, 75.9 mV at ss_hot, 58.4 mV at ff_cold and 39.6 mV at ff_hot. The gain, divider, cascode and test-slice figures in this section are from the last whole run on the schematic before the core was drawn, and the divider's resistance from an operating point of the resistor alone at tt; the output common mode's sigma is from `headroom` with a sampled row in a copy of the configuration, on the extracted core before and on the schematic after the CMFB change.
