@@ -6,9 +6,9 @@ silvar prbs: PRBS7 at 400 Mb/s through the whole receiver into the checker
 .param stuck=0
 .param ui=2.5n
 * The flip-flop samples tsample after each transmit edge. The pads cross
-* 0.07 ns after that edge, and OUT moves 0.94 to 1.47 ns after the pads over
+* 0.07 ns after that edge, and OUT moves 0.92 to 1.39 ns after the pads over
 * the corners and resistor crossings, so tsample is close to the middle of
-* that range plus half a bit. The edge falls 0.38 to 0.60 bit after OUT
+* that range plus half a bit. The edge falls 0.41 to 0.60 bit after OUT
 * moves, and the bench prints the mean as sample_phase_ui.
 .param tsample=2.5n
 .param tstop=785n

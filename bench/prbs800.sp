@@ -6,11 +6,11 @@ silvar prbs800: PRBS7 at 800 Mb/s through the whole receiver into the checker
 .param stuck=0
 .param ui=1.25n
 * The flip-flop samples tsample after each transmit edge. The pads cross
-* 0.07 ns after that edge, and OUT moves 0.92 to 1.48 ns after the pads over
-* the corners and resistor crossings, so tsample is close to the middle of
-* that range plus half a bit. The edge falls 0.28 to 0.73 bit after OUT
-* moves, and the bench prints the mean as sample_phase_ui. Receive edge k
-* comes after transmit edge k + 1, but it still samples bit k.
+* 0.07 ns after that edge, and OUT moves 0.93 to 1.31 ns after the pads over
+* the five corners, so tsample is close to the middle of that range plus half
+* a bit. The edge falls 0.39 to 0.73 bit after OUT moves, and the bench
+* prints the mean as sample_phase_ui. Receive edge k comes after transmit
+* edge k + 1, but it still samples bit k.
 .param tsample=1.9n
 .param tstop=395n
 .csparam tstop={tstop}

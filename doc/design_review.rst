@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The VCASN replica's source xspc was in triode at 1.35 V (margin -5.7 mV at ss_cold, -30 mV at ss_hot) and carried 8.7 uA, so VCASN clamped near VDD - 0.14 V instead of following VCT.
      - medium
      - xspc mirrors its own diode at a quarter of the loads' density (Vdsat 0.10 V at ss_hot). The replica's input device runs at a tenth of the pair's density and the resistor gives the rest of the drop (0.14 V at tt), so VCASN moves less between the resistor corners.
-     - ``headroom`` on the extracted core (whole run): xspc's margin is 41.9 mV at ss_hot and 80.6 mV at ss_cold, both at 1.35 V, and it is the locked row's worst device at ss_hot. At plus 100 mV and 1.35 V the cascode M3 and the input device M1 have 20.1 and 40.7 mV at ss_hot and 36.4 and 26.9 mV at ff_hot (operating-point deck of the schematic). Closed.
+     - ``headroom`` on the extracted core (whole run): xspc's margin is 41.9 mV at ss_hot and 80.6 mV at ss_cold, both at 1.35 V, and it is the locked row's worst device at ss_hot. VCASN there is 1.478 V (VDD - 0.142 V), now set by the replica rather than by a source in triode. At plus 100 mV and 1.35 V the cascode M3 and the input device M1 have 20.1 and 40.7 mV at ss_hot and 36.4 and 26.9 mV at ff_hot (operating-point deck of the schematic). Closed.
    * - RV-8
      - signal_margin_mv and comp_margin_mv were nominal figures. In 30 samples at ss_hot, 1.35 V, on the extracted core they read -22.3 to 23.8 mV (6 of 30 below zero) and -11.9 to 23.8 mV (3 of 30 below zero).
      - high

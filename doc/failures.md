@@ -108,9 +108,9 @@ Three sizings were tried, each judged by the sampled rows at ss_hot and ff_hot:
 
 1. A 15 uA source beside the CMFB diode, which then carries 5 to 9 uA, a copy of the same load on xma so that the pair has no systematic offset, and a 1.5 kohm lag resistor to keep the phase margin (44.5 degrees at ff_hot with the old 1.2 kohm). The output common mode's sigma fell to 5.1 mV at ss_hot, but it now sat 15 mV higher, and the worst sample read -49 mV on the PMOS cascodes (schematic).
 2. VCMREF from 0.625 to 0.615 VDD, the VCASP branch in four units with a wide resistor, and the VCASN replica rebalanced (next note). On the extracted core the worst samples read -5.9 mV (ss_hot, 1.05 V) and -11.0 mV (ff_hot, 1.35 V), 7 of 120 below zero, while the comparator's margin held in every sample.
-3. PMOS cascodes from 40 to 60 um, their bias reference xm5r at the same density and VCASP 15 mV higher, so that the room the wider cascodes free at the top of the window goes to the cascodes and not the loads; the replica's resistor from 13.5 to 14 um, and the comparator's ratio from 1.71 to 1.75 for the hysteresis floor. On the extracted core every sample holds, with 2.6 mV left at ss_hot and 1.05 V.
+3. PMOS cascodes from 40 to 60 um, their bias reference xm5r at the same density and VCASP 17 mV higher at ss_hot, so that the room the wider cascodes free at the top of the window goes to the cascodes and not the loads; the replica's resistor from 13.5 to 14 um, and the comparator's ratio from 1.71 to 1.75 for the hysteresis floor. On the extracted core every sample holds, with 2.6 mV left at ss_hot and 1.05 V.
 
-The IREF diode is still the largest single contributor at ss_hot (the worst sample there rises from -4.5 to +5.9 mV on the schematic with its mismatch switched off), because every current, and with it the drop across rcp, follows it. It stays the unit of every mirror.
+In the second sizing the IREF diode was the largest single contributor at ss_hot (the worst sample there rose from -4.5 to +5.9 mV on the schematic with its mismatch switched off), because every current, and with it the drop across rcp, follows it. It was not rerun that way on the final sizing. It stays the unit of every mirror.
 
 ## VCASN replica source in triode
 
