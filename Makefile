@@ -6,9 +6,11 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 export PYTHON_EXE := $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop startup noise term comp
+BENCHES := prbs prbs800 trip delay dcd testmode testshift headroom cmfb_loop startup noise term comp \
+	standby wake wake_open idle idle_open idle_window
 CROSSINGS := ss_hot_res_low ff_cold_res_high
-CROSSING_BENCHES := prbs trip delay dcd testmode testshift headroom cmfb_loop startup noise comp
+CROSSING_BENCHES := prbs trip delay dcd testmode testshift headroom cmfb_loop startup noise comp \
+	standby wake wake_open idle idle_open idle_window
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SHORT_BENCHES := trip delay dcd testmode testshift headroom cmfb_loop
 
@@ -70,6 +72,7 @@ mc: tb gds
 	$(SIGNOFF) sim signoff/silvar.toml headroom --corner ss_hot --samples 30
 	$(SIGNOFF) sim signoff/silvar.toml headroom --corner ff_hot --samples 30
 	$(SIGNOFF) sim signoff/silvar.toml delay --corner ss_hot --samples 30
+	$(SIGNOFF) sim signoff/silvar.toml idle_window --corner tt,ff_hot --samples 30
 
 # the drawn core: DRC, LVS and its own rows, then the short benches of the
 # receiver on its extraction at tt

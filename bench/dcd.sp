@@ -3,6 +3,9 @@ silvar dcd: duty-cycle distortion of a 1010 pattern at 400 Mb/s
 .param vcm=1.2
 .param vd=0.1
 .csparam half={vdd/2}
+* largest time step; 2 to 10 ps moved the figure by under 2 ps
+.param tmax=10p
+.csparam tmax={tmax}
 
 vdd vdd 0 {vdd}
 * 1010 at 400 Mb/s: a 200 MHz square wave with 100 ps edges
@@ -15,7 +18,7 @@ cct vct 0 10p
 iref vdd iref dc 10u
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f
@@ -24,7 +27,7 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save out padp padn
-tran 2p 60n
+tran 2p 60n 0 $&tmax
 
 * high and low times averaged over four periods after 30 ns of settling
 meas tran r1 when v(out) = half rise = 1 td = 30n

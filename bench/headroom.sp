@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 iref vdd iref dc 10u
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 
 * Extraction renumbers the devices, so their operating points cannot be probed.
@@ -71,7 +71,7 @@ xt_bi_sbr xrx.xbias.vbr iref 0 0 bi_sbr_d bi_sbr_g bi_sbr_s bi_sbr_b terminals
 xbi_sbr bi_sbr_d bi_sbr_g bi_sbr_s bi_sbr_b sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt_bi_spc xrx.vcasn xrx.xbias.vbr vdd vdd bi_spc_d bi_spc_g bi_spc_s bi_spc_b terminals
 xbi_spc bi_spc_d bi_spc_g bi_spc_s bi_spc_b sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xt_bi_m1r vdd vct xrx.xbias.fr 0 bi_m1r_d bi_m1r_g bi_m1r_s bi_m1r_b terminals
+xt_bi_m1r xrx.xbias.d1r vct xrx.xbias.fr 0 bi_m1r_d bi_m1r_g bi_m1r_s bi_m1r_b terminals
 xbi_m1r bi_m1r_d bi_m1r_g bi_m1r_s bi_m1r_b sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
 xt_bi_sfr xrx.xbias.fr iref 0 0 bi_sfr_d bi_sfr_g bi_sfr_s bi_sfr_b terminals
 xbi_sfr bi_sfr_d bi_sfr_g bi_sfr_s bi_sfr_b sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

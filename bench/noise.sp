@@ -15,7 +15,7 @@ cct vct 0 10p
 iref vdd iref dc 10u
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f

@@ -6,22 +6,27 @@ silvar prbs800: PRBS7 at 800 Mb/s through the whole receiver into the checker
 .param stuck=0
 .param ui=1.25n
 * The flip-flop samples tsample after each transmit edge. The pads cross
-* 0.07 ns after that edge, and OUT moves 0.93 to 1.31 ns after the pads over
+* 0.07 ns after that edge, and OUT moves 0.93 to 1.32 ns after the pads over
 * the five corners, so tsample is close to the middle of that range plus half
-* a bit. The edge falls 0.39 to 0.73 bit after OUT moves, and the bench
+* a bit. The edge falls 0.37 to 0.73 bit after OUT moves, and the bench
 * prints the mean as sample_phase_ui. Receive edge k comes after transmit
 * edge k + 1, but it still samples bit k.
 .param tsample=1.9n
-.param tstop=395n
+* idle_time holds the pads at zero differential, driver on, before the
+* first bit, so the fail-safe has asserted when the pattern starts
+.param idle_time=0
+* largest time step, 1/50 of a bit, as in the prbs bench
+.param tmax=25p
+.param tstop={395n+idle_time}
 .csparam tstop={tstop}
 .csparam tsample={tsample}
 .csparam ui={ui}
 
-* clocks: bit n leaves at 1 ns + n ui, and is sampled tsample later
+* clocks: bit n leaves at 1 ns + idle_time + n ui, and is sampled tsample later
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
-vtxclk txclk 0 pulse(0 {vdd} 1n 100p 100p {ui/2-100p} {ui})
-vrxclk rxclk 0 pulse(0 {vdd} {1n+tsample} 100p 100p {ui/2-100p} {ui})
+vtxclk txclk 0 pulse(0 {vdd} {1n+idle_time} 100p 100p {ui/2-100p} {ui})
+vrxclk rxclk 0 pulse(0 {vdd} {1n+idle_time+tsample} 100p 100p {ui/2-100p} {ui})
 
 .include $ROOT/bench/prbs_run.inc
 .end

@@ -10,8 +10,8 @@ abench [txclk_d rxclk_d rxq_d] [txbit_d lock_d done_d ok_d e7 e6 e5 e4 e3 e2 e1 
 adrive [txbit_d] [bit] line_driver
 .model line_driver dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
-* pad drive, held at -vd when stuck
-bsig sig 0 v = (1-{stuck})*(2*v(bit)-1) - {stuck}
+* pad drive, held at -vd when stuck and at zero until idle_time
+bsig sig 0 v = ({idle_time} > 0 ? min(1, max(0, (time - {idle_time})/100p)) : 1)*((1-{stuck})*(2*v(bit)-1) - {stuck})
 xsrc sig padp padn lvds_source vcm={vcm} vd={vd}
 .include $ROOT/bench/lvds_source.inc
 cct vct 0 10p
@@ -20,7 +20,7 @@ cct vct 0 10p
 iref vdd iref dc 10u
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 
 * the checker's first flip-flop, on its own supply, plus its wire
@@ -33,11 +33,13 @@ aread [lock_d done_d ok_d e7 e6 e5 e4 e3 e2 e1 e0 l7 l6 l5 l4 l3 l2 l1 l0 t8 t7 
 
 .csparam half={vdd/2}
 .csparam stuck={stuck}
+.csparam idle_time={idle_time}
+.csparam tmax={tmax}
 
 .control
 set num_threads=1
 save vdone vok ve7 ve6 ve5 ve4 ve3 ve2 ve1 ve0 vl7 vl6 vl5 vl4 vl3 vl2 vl1 vl0 vt8 vt7 vt6 vt5 vt4 vt3 vt2 vt1 vt0 i(vdd) padp padn out txclk rxclk
-tran 10p $&tstop
+tran 10p $&tstop 0 $&tmax
 
 let last = length(time) - 1
 let count = floor(128*v(ve7) + 64*v(ve6) + 32*v(ve5) + 16*v(ve4) + 8*v(ve3) + 4*v(ve2) + 2*v(ve1) + v(ve0) + 0.5)
@@ -60,8 +62,8 @@ echo "locked = $&locked"
 echo "transitions = $&transitions"
 
 * supply current and largest pad differential over the counted window
-let t_start = 1n + tsample + (4 + 48)*ui
-let t_end = 1n + tsample + (4 + 48 + 254)*ui
+let t_start = 1n + idle_time + tsample + (4 + 48)*ui
+let t_end = 1n + idle_time + tsample + (4 + 48 + 254)*ui
 meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_end
 let idd_ma = -1000*idd_avg
 echo "idd_ma = $&idd_ma"

@@ -3,6 +3,9 @@ silvar startup: supply and reference ramped from zero with data running
 .param vcm=1.2
 .param vd=0.1
 .csparam half={vdd/2}
+* largest time step; the bench reads OUT at the middle of each bit
+.param tmax=100p
+.csparam tmax={tmax}
 
 * VDD and IREF rise together over 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -16,7 +19,7 @@ cct vct 0 10p
 
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f
@@ -25,7 +28,7 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save out padp padn
-tran 20p 3u
+tran 20p 3u 0 $&tmax
 
 * sample each bit 2.15 ns after it starts; the output follows from the bit
 * after the last wrong sample

@@ -1,6 +1,9 @@
 silvar testmode: pads shorted at 1.2 V, TESTN, TESTP, TESTN
 
 .csparam vdd={vdd}
+* largest time step; the states are read after each has settled
+.param tmax=100p
+.csparam tmax={tmax}
 
 vdd vdd 0 {vdd}
 * normal until 60 ns, TESTN to 120 ns, TESTP to 180 ns, TESTN to 240 ns
@@ -14,7 +17,7 @@ rsn short padn 50
 cct vct 0 10p
 
 iref vdd iref dc 10u
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f
@@ -23,7 +26,7 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save out xrx.outp xrx.outn
-tran 50p 240n
+tran 50p 240n 0 $&tmax
 let ocm = (v(xrx.outp) + v(xrx.outn))/2
 meas tran ocm_normal find ocm at = 55n
 meas tran ocm_testn find ocm at = 115n

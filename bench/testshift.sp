@@ -16,7 +16,7 @@ xsrc ramp padp padn lvds_source vcm={vcm} vd={vpeak}
 cct vct 0 10p
 
 iref vdd iref dc 10u
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f
@@ -24,16 +24,18 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save out padp padn
+
+* DEC, not OUT: the fail-safe would hold OUT high inside its window
+save xrx.dec padp padn
 tran 1n 7.35u
 let vin = v(padp) - v(padn)
 
-meas tran t_r0 when v(out) = half rise = 1 td = 50n
-meas tran t_f0 when v(out) = half fall = 1 td = 1.25u
-meas tran t_rp when v(out) = half rise = 1 td = 2.5u
-meas tran t_fp when v(out) = half fall = 1 td = 3.7u
-meas tran t_rn when v(out) = half rise = 1 td = 4.95u
-meas tran t_fn when v(out) = half fall = 1 td = 6.15u
+meas tran t_r0 when v(xrx.dec) = half rise = 1 td = 50n
+meas tran t_f0 when v(xrx.dec) = half fall = 1 td = 1.25u
+meas tran t_rp when v(xrx.dec) = half rise = 1 td = 2.5u
+meas tran t_fp when v(xrx.dec) = half fall = 1 td = 3.7u
+meas tran t_rn when v(xrx.dec) = half rise = 1 td = 4.95u
+meas tran t_fn when v(xrx.dec) = half fall = 1 td = 6.15u
 meas tran vr0 find vin at = t_r0
 meas tran vf0 find vin at = t_f0
 meas tran vrp find vin at = t_rp

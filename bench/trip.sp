@@ -18,7 +18,7 @@ cct vct 0 10p
 iref vdd iref dc 10u
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f
@@ -26,11 +26,15 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save out padp padn
+
+* The comparator's decision DEC is read by its net name. The triangle stays
+* inside the fail-safe window for longer than the assert time, so OUT's
+* static transfer includes the fail-safe and would show the detector.
+save xrx.dec padp padn
 tran 1n 2.9u
 let vin = v(padp) - v(padn)
-meas tran t_rise when v(out) = half rise = 1 td = 100n
-meas tran t_fall when v(out) = half fall = 1 td = $&tturn
+meas tran t_rise when v(xrx.dec) = half rise = 1 td = 100n
+meas tran t_fall when v(xrx.dec) = half fall = 1 td = $&tturn
 meas tran up find vin at = t_rise
 meas tran down find vin at = t_fall
 let rise_mv = 1000*up

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, the review of the first complete receiver added RV-1 to RV-5, and a review of the signed-off receiver's operating points at every corner and of its margins under mismatch added RV-6 to RV-10. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
+The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, the review of the first complete receiver added RV-1 to RV-5, a review of the signed-off receiver's operating points at every corner and of its margins under mismatch added RV-6 to RV-10, the review of the plan for power-down and fail-safe added DR-17 to DR-21, and building the two modes added RV-11 to RV-13. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +162,48 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - medium
      - Each row is VDD, dummy, VDD DN VDD DP VDD, dummy, VDD, with DN and DP mirror images about the middle VDD strip; each device's two fingers sit either side of its own drain strip. The output-stage islands swapped, so that the DN and DP gate wiring has the same length.
      - ``signoff extract``: 2.51 um2 of drain on DN and on DP, 7.9 and 7.6 fF of wiring. In the same step the loads went from 0.47 to 0.40 um; with the old bias and CMFB, the extracted delay at ss_hot went from 1.393 and 1.352 ns to 1.315 and 1.295 ns, and the offset sigma at tt from 2.08 to 2.03 mV (``signoff sim`` of ``delay`` and of ``trip`` with 30 samples). Closed.
+   * - DR-17
+     - A 100 kohm from VCMREF to VCT would have let a line at 1.35 V pull VCMREF about 108 mV at 1.62 V, and the preamplifier's output common mode with it, where the stack has a few mV of signal margin. Open pads would have sat at 1.01 V, below the range.
+     - high
+     - VCT has its own string in silvar_idle, three 100 kohm units from a switch at VDD to VSS, tapped at 2/3 VDD (67 kohm Thevenin), opened in power-down. VCMREF keeps its own ladder.
+     - Whole run on the extracted core with the string in place: ``headroom`` at every corner and both common modes, 42.2 mV or more at the operating point (ss_hot, 1.35 V) and 7.7 mV or more at plus and minus 100 mV in all 120 samples at ss_hot and ff_hot; ``prbs`` 0 errors with lock at every corner and both common modes. ``idle_open`` prints VCT 4 us after the driver is removed: 1.07 V (ss_cold, ss_hot, ff_hot, at 1.62 V), 1.19 V (tt) and 1.31 V (ff_cold). Closed.
+   * - DR-18
+     - The gate in the data path and the detector's load on the pads had no room: 30 ps was left at the slow hot crossing.
+     - high
+     - OUT = EN and (DEC or IDLE) as two NOR stages, MID = DEC nor IDLE and OUT = MID nor ENB, with IDLE's PMOS (20 um) and ENB's PMOS (16 um) at the rail in series with DEC's own devices, which keep their sizes; IDLE's and ENB's NMOS are 0.42 um. The detector senses the pads.
+     - ``delay`` at ss_hot, 1.05 V, on the receiver before the modes and in the whole run after them (extracted core): 1.342 to 1.349 ns rising, 1.326 to 1.337 ns falling; 1.349 ns is the whole run's worst. The delay deck was shortened in the same work (it starts from the operating point and steps at 10 ps at most), and gives the same figures as the old one within 0.3 ps (``signoff sim`` of both at ss_hot, ss_cold and ff_cold). At the slow hot crossing (``signoff sim`` of ``signoff/hand/crossings.toml``): 1.402 to 1.410 ns, and 1.468 ns for the slowest of 30 samples. ``dcd`` 70 to 78 ps (ss_cold). The modes, the VCASP change of RV-12 included, cost 7 to 11 ps of the 30 ps. The detector loads each pad with 56 to 59 fF (AC run of silvar_idle alone at 100 MHz, schematic, tt, ss_cold and ff_hot), against a plan of 30 fF; behind about 26 ohm that is under 2 ps. Closed.
+   * - DR-19
+     - The trip and testshift benches would have measured the detector: the triangle stays inside the window longer than the assert time.
+     - medium
+     - Both benches read DEC, the comparator's decision, by net name. The datasheet says that OUT's static transfer includes the fail-safe.
+     - ``trip`` and ``testshift`` at every corner and both common modes (``signoff sim``, extracted core), OUT on the receiver before the modes against DEC after them: hysteresis within 0.10 mV and offset within 0.05 mV at every point, test shifts 0.13 to 0.54 mV lower (51.4 to 69.0 mV). The shifts follow the VCASP change of RV-12. Closed.
+   * - DR-20
+     - A window sensed at the preamplifier's outputs would have closed its budget to plus or minus 10 % over the gain's spread.
+     - medium
+     - silvar_idle senses the pads. Each side is an NMOS pair whose tail sits under the device that must lose, with a resistor between the sources, so the side's edge is half the tail times the resistor whatever the pair's gm (RV-13).
+     - ``idle_window`` (whole run, extracted core): 39.7 (ff_cold, 1.35 V) to 60.8 mV (ss_hot) on each side at every corner and both common modes, 49.5 to 50.0 mV at tt; in 30 samples at tt and ff_hot, both common modes, 31.0 to 59.8 mV. At the resistor crossings 47.6 to 52.7 mV. Sigma over 30 samples at tt, 1.2 V, is 3.5 to 3.8 mV; with the mismatch of the loads switched off it falls to 2.5 to 2.7 mV (scratch copies, kit's mult parameter), so the lvt loads give the largest part. ``fault_idle_one_side`` (the N side built without its source resistor) fails idle_window_low at every corner, -0.9 to 3.1 mV. Closed.
+   * - DR-21
+     - Waking on an open line after a long standby left OUT undefined for microseconds while VCT recharged.
+     - high
+     - The assert filter's capacitor starts at VSS and is held there in power-down, so IDLE is set at power-up and on waking and released only by the first excursion outside the window; assert time 100 ns to 0.5 us.
+     - ``wake_open`` at every corner (whole run): OUT high 0.67 to 1.40 ns after EN rises and never below half VDD after it while VCT charges from 0 to 1.06 to 1.31 V over 4 us. ``wake`` with a 400 Mb/s clock: the first of the right bits 142 to 209 ns after EN (ss_cold, 1.35 V). ``startup``: settling 0 ns at every corner. ``idle``: assert time 140 (ff_hot) to 238 ns (ss_cold), release 2.4 to 5.0 ns. Closed.
+   * - RV-11
+     - In power-down the VDD pin drew 3.1 uA at ff_hot. The comparator's low-Vt output devices sat at zero Vgs with their gates on DN and DP, which the diode loads pull to VDD, and leaked into the mirror diode and into DEC's pull-down.
+     - high
+     - The comparator's supply VDDC comes through a 240 um PMOS header in silvar_bias, off in power-down. The header and every PMOS switch that stands off the whole supply are 0.2 um long, since the kit's 0.15 um PMOS leaks about 20 nA/um at ff_hot.
+     - ``standby`` (whole run): 0.019 uA at ff_hot, under 0.001 uA at the other corners; at ff, 1.98 V, 85 C by hand 0.022 uA. The header drops 6 mV at tt with the comparator's 0.4 mA (operating-point deck, schematic). ``fault_standby_string`` (the VCMREF ladder tied to VDD) fails standby_current at every corner, 6.7 to 10.8 uA. Closed.
+   * - RV-12
+     - Adding the modes' devices changed every mismatch draw, and signal_margin_mismatch read -6.7 mV (ss_hot, 1.05 V, sample 12), 4 of 120 below zero, with the PMOS cascode M5 the limit. The first switches at the top of the VCASP resistor and of the VCMREF ladder also dropped 25 and 37 mV at ss_hot.
+     - high
+     - Switches widened to 40 and 20 um (5 and 2 mV), and the VCASP resistor from 20.8 to 19 um, so that VCASP rises and the room at the top of the output swing moves from the loads (78 mV nominal at ss_hot) to the cascodes (20.5 mV). At 18 um the loads' low-Vt CMFB part became the limit at ff_hot (3.6 mV).
+     - Whole run: signal_margin_mismatch 7.7 mV (ss_hot, 1.35 V, sample 9) to 63.9 mV over 120 samples, comp_margin_mismatch 17.0 to 96.2 mV, headroom 42.2 mV (ss_hot, 1.35 V). Closed.
+   * - RV-13
+     - The first detector, with a plain mirror load and a long gain device on each side, missed every bit of a 400 Mb/s clock, so IDLE asserted during data and OUT stuck high (``wake`` at tt).
+     - high
+     - A resistor between each side's drains limits the swing to 100 to 200 mV about the diode, the gain device is a replica of the loads at their length and density, the tail is three IREF units under one device, and the NOR of the two sides has a low threshold (failure notes).
+     - ``wake``, ``dcd``, ``prbs`` and ``prbs800`` at every corner in the whole run, with IDLE never asserted during data: all rows met. The detector and the VCT string draw 66 uA at tt with the line idle (two tails of 28.7 uA, 1.5 uA in each gain stage and 5.5 uA in the string; operating point of the schematic) and about 71 uA while a side is outside, against the plan's 60 uA; the supply current at 400 Mb/s rose from 0.686 and 0.696 to 0.757 and 0.767 mA. Closed.
    * - Delay
      - The slow hot crossing left 30 ps of the 1.5 ns for the gate, the detector's load and the macro's wiring.
      - medium
      - Aim: 1.20 ns at ss_hot, 1.30 ns at the slow hot crossing and 1.40 ns for the worst of 30 samples. Comparator loads 0.47 to 0.40 um (ratio 1.75), and the buffer's first inverter 1.5 and 3 um to 2.5 and 5 um. Tried and dropped: a 20 % larger comparator tail (20 ps on the schematic, the comparator's margin 13 mV lower and its hysteresis 10 % higher), loads 0.35 um at a ratio of 1.81 (the hysteresis spread over the corners widened, 17 mV at ff_hot), and the comparator's output stage at 0.6 and 0.8 of its size (no gain: the latch got faster and the output stage slower).
-     - Whole run: 1.342 ns at ss_hot, from 1.393 ns; the worst of 30 samples there 1.412 ns. ``make crossings``: 1.402 ns at the slow hot crossing, from 1.47 ns, and 1.499 ns for the slowest of its 30 samples. The aim is missed, and the wider PMOS cascodes of RV-8 took back about 20 ps of what the loads gave. The spread over samples at the crossing (190 ps) is wider than at ss_hot (150 ps) and was not traced to its devices; the offset sigma, which the comparator's loads now dominate (2.40 mV on the schematic at tt, 1.39 mV with the comparator's mismatch switched off), rose with the shorter loads. ``prbs800`` passes at every corner and both common modes as own rows. Open as an aim; every delay row is met.
+     - Whole run: 1.342 ns at ss_hot, from 1.393 ns; the worst of 30 samples there 1.412 ns. ``make crossings``: 1.402 ns at the slow hot crossing, from 1.47 ns, and 1.499 ns for the slowest of its 30 samples. The aim is missed, and the wider PMOS cascodes of RV-8 took back about 20 ps of what the loads gave. The spread over samples at the crossing (190 ps) is wider than at ss_hot (150 ps) and was not traced to its devices; the offset sigma, which the comparator's loads now dominate (2.40 mV on the schematic at tt, 1.39 mV with the comparator's mismatch switched off), rose with the shorter loads. ``prbs800`` passes at every corner and both common modes as own rows. Open as an aim; every delay row is met. With the modes in place (DR-18): 1.349 ns at ss_hot, 1.392 to 1.400 ns for the worst of 30 samples there, 1.410 ns at the slow hot crossing and 1.468 ns for the slowest of its 30 samples. Those samples are new draws, because the modes' devices change every draw.

@@ -1,6 +1,6 @@
 * silvar_bias: mirrors and cascode references from the 10 uA IREF
 
-.subckt silvar_bias VBN VCT VBP VCASN VCASP VCMREF VDD VSS
+.subckt silvar_bias VBN VCT VBP VCASN VCASP VCMREF VDDC EN VDD VSS
 
 * IREF diode, the unit NMOS source of every block (10 uA in w=2 l=1)
 xmref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -11,10 +11,11 @@ xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 p
 xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VCASP: the loads' Vds is set by 40 uA in rcp (0.21 V at tt). Four units and
+* VCASP: the loads' Vds is set by 40 uA in rcp (0.19 V at tt). Four units and
 * a wide resistor, because the branch's mismatch moves VCASP, and with it the
 * PMOS cascodes' margin at the top of the output swing, one for one
-xrcp VDD CP VSS sky130_fd_pr__res_high_po w=1.41 l=20.8
+xswcp CPT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xrcp CPT CP VSS sky130_fd_pr__res_high_po w=1.41 l=19
 xm5c VCASP VCASP CP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xscp VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
@@ -32,14 +33,16 @@ xsbr VBR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xspc VCASN VBR VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3r VCASN VCASN DR VSS sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2
 xrd DR FR VSS sky130_fd_pr__res_high_po w=0.35 l=14
-xm1r VDD VCT FR VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xm1r D1R VCT FR VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43 ps=64.6
+xsw1r D1R ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * twice the unit: 10 uA through the replica stack and 10 uA through m1r
 xsfr FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCMREF at 8/13 of VDD (0.615): the middle of the output window stays near
 * this fraction of VDD at every corner, and a ratio of equal units holds over
 * the resistor corners where an IR drop would not
-xrc1 VDD RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+xswrc RCT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xrc1 RCT RC1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 xrc2 RC1 RC2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 xrc3 RC2 RC3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 xrc4 RC3 RC4 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
@@ -52,4 +55,21 @@ xrc10 RC9 RC10 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 xrc11 RC10 RC11 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 xrc12 RC11 RC12 VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
 xrc13 RC12 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.4
+
+* power-down: every string opened at its top, IREF sunk to VSS, each bias
+* line to the rail that turns its devices off
+xien ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiep ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffbr VBR EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffcp VCASP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffcn VCASN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The comparator's supply, cut in power-down. Its low-Vt output stage,
+* gates at VDD, leaked 3 uA at ff_hot into the mirror diode. Wide, so that
+* the comparator's 300 uA drops only a few mV. PMOS switches that stand off
+* the whole supply are 0.2 um long: at 0.15 um the kit's PMOS leaks about
+* 20 nA/um at ff_hot, at 0.2 um under 0.01.
+xhdr VDDC ENB VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=24 ad=34.8 as=36.25 pd=267.6 ps=278.75
 .ends silvar_bias

@@ -1,6 +1,6 @@
 * silvar_cmfb: divider sense and error amplifier for the preamplifier loads
 
-.subckt silvar_cmfb OUTP OUTN VCMREF VCMFB VBN VBP VDD VSS
+.subckt silvar_cmfb OUTP OUTN VCMREF VCMFB VBN VBP EN VDD VSS
 
 * divider, 1.66 kohm a side: it also sets the preamplifier's gain (gm1 times 1.66 kohm)
 xrdp OUTP SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=6
@@ -34,4 +34,7 @@ xsy MY VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps
 xrlag VCMFB LAG VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
 xclag1 LAG VDD sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xclag2 LAG VDD sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* power-down: the load gates to VDD
+xoff VCMFB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends silvar_cmfb

@@ -1,16 +1,18 @@
 * silvar_rx: LVDS receiver, termination to output buffer
 
-.subckt silvar_rx PAD_P PAD_N VCT OUT TESTP TESTN IREF VDD VSS
+.subckt silvar_rx PAD_P PAD_N VCT OUT IDLE TESTP TESTN EN IREF VDD VSS
 
 * IREF is the gate line of every NMOS current source (VBN)
 xterm PAD_P PAD_N VCT VSS silvar_term
-xbias IREF VCT VBP VCASN VCASP VCMREF VDD VSS silvar_bias
+xbias IREF VCT VBP VCASN VCASP VCMREF VDDC EN VDD VSS silvar_bias
 xpa PAD_P PAD_N OUTP OUTN VCMFB IREF VBP VCASN VCASP TESTP TESTN VDD VSS silvar_preamp
-xcm OUTP OUTN VCMREF VCMFB IREF VBP VDD VSS silvar_cmfb
-xcmp OUTP OUTN DEC IREF VDD VSS silvar_comp
-xbuf DEC OUT VDD VSS silvar_buf
+xcm OUTP OUTN VCMREF VCMFB IREF VBP EN VDD VSS silvar_cmfb
+xcmp OUTP OUTN DEC IREF VDDC VSS silvar_comp
+xid PAD_P PAD_N VCT TESTP TESTN EN IDLE IREF VDD VSS silvar_idle
+xbuf DEC IDLE EN OUT VDD VSS silvar_buf
 
-* estimated wire from the pads to the pair and along the bias lines
+* estimated wire from the pads to the pair and the detector, and along the
+* bias lines
 cwpp PAD_P VSS 20f
 cwpn PAD_N VSS 20f
 cwbn IREF VSS 30f

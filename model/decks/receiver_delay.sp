@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 iref vdd iref dc 10u
 vtp testp 0 dc 0
 vtn testn 0 dc 0
-xrx padp padn vct out testp testn iref vdd 0 silvar_rx
+xrx padp padn vct out idle testp testn vdd iref vdd 0 silvar_rx
 .include $ROOT/spice/silvar_rx.spice
 vddc vddc 0 {vdd}
 cwire out 0 5f

@@ -1,17 +1,17 @@
 # Silvar LVDS receiver
 
-Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.5 times, and a continuous-time comparator with 31 to 32 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). An inverter buffer drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path.
+Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.5 times, and a continuous-time comparator with 31 to 32 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). A two-stage buffer, OUT = EN and (DEC or IDLE), drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path. EN powers the macro down to nanoamps, and a fail-safe detector on the pads holds OUT high, and raises IDLE, while the line carries no signal.
 
 ```
  PAD_P --+---------------+      +----------------+
-         | silvar_term   +----->| silvar_preamp  |==OUTP/OUTN==> silvar_comp --> silvar_buf --> OUT --> prbs7_checker
-         | 2 x 53.6 ohm  |      | telescopic     |<--VCMFB-- silvar_cmfb
- PAD_N --+------+--------+      +----------------+
-                |VCT                 ^ TESTP, TESTN
-                +--> silvar_bias <-- IREF 10 uA
+         | silvar_term   +----->| silvar_preamp  |==OUTP/OUTN==> silvar_comp --DEC--> silvar_buf --> OUT --> prbs7_checker
+         | 2 x 53.6 ohm  |      | telescopic     |<--VCMFB-- silvar_cmfb                  ^ IDLE    ^ EN
+ PAD_N --+------+--------+      +----------------+                                        |
+         |      |VCT                 ^ TESTP, TESTN                                       |
+         +------+------------------> silvar_idle (window on the pads, VCT string, filter) -+--> IDLE
+                +--> silvar_bias <-- IREF 10 uA, EN (every bias line to its off rail, comparator supply switched)
 ```
-
-Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1314.6 and 582.1 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB and buffer from their schematics and estimated wire between the blocks.
+Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1314.6 and 582.1 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB, fail-safe detector and buffer from their schematics and estimated wire between the blocks.
 
 ## Pins
 
@@ -22,7 +22,9 @@ Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and t
 | OUT | out | CMOS data, high when V(PAD_P) > V(PAD_N). Drives one flip-flop and its wire (the benches load it with sky130_fd_sc_hd__dfxtp_1 and 5 fF) |
 | TESTP | in | CMOS, active high: forces OUT high through the preamplifier. Low in normal operation |
 | TESTN | in | CMOS, active high: forces OUT low through the preamplifier. Low in normal operation, never high with TESTP |
-| IREF | in | 10 uA reference current into the macro, which sinks it in a diode-connected NMOS at about 0.7 V |
+| EN | in | CMOS, high to receive. Low powers the macro down: OUT and IDLE low, the termination stays |
+| IDLE | out | CMOS, high while the fail-safe holds OUT high because the input has stayed inside the window for the assert time. Low in power-down and while TESTP or TESTN is high |
+| IREF | in | 10 uA reference current into the macro, which sinks it in a diode-connected NMOS at about 0.7 V. In power-down a switch sinks it to VSS, so a reference that keeps running is harmless |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The checker is separate logic in sky130_fd_sc_hd, clocked by the receive clock:
@@ -64,46 +66,75 @@ Min and max are over the five corners and both common modes, and typ is tt (both
 | PRBS7 bit errors | 254 bits at 400 Mb/s, 100 mV | | 0 | 0 | bits | extracted, every corner |
 | Checker lock at the end of the PRBS7 run | as above, lock within 40 bits | 1 | 1 | | | extracted, every corner |
 | PRBS7 bit errors at 800 Mb/s | 254 bits, 100 mV, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
-| Hysteresis, input-referred | slow triangle | 21.0 (ff_hot) | 32.5, 31.5 | 34.7 (ss_hot) | mV | extracted |
-| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 19.1 | | 36.4 | mV | extracted |
+| Hysteresis, input-referred | slow triangle, read at DEC | 20.9 (ff_hot) | 32.4, 31.4 | 34.7 (ss_hot) | mV | extracted |
+| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 19.2 | | 38.1 | mV | extracted |
 | Hysteresis, model | comparator's own over the preamplifier's gain | 19.9 (ff_hot) | 29.4, 30.3 | 32.5 (ss_hot) | mV | model |
-| Offset sigma | 30 samples at tt | | 2.83, 2.79 | | mV | extracted |
-| Offset sigma | 30 samples at tt and ss_hot | | 2.40, 2.33 | 2.38 (ss_hot) | mV | schematic |
-| Offset sigma, other corners | 30 samples at each | 2.62 (ss_cold) | | 3.21 (ff_hot) | mV | extracted |
-| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.93 (ff_cold) | 1.12, 1.10 | 1.34 (ss_hot) | ns | extracted |
-| Propagation delay, falling | as above | 0.93 (ff_cold) | 1.11, 1.10 | 1.33 (ss_hot) | ns | extracted |
-| Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling | 1.26 | | 1.41 | ns | extracted |
+| Offset sigma | 30 samples at tt | | 2.08, 2.07 | | mV | extracted |
+| Offset sigma | 30 samples at tt and ss_hot | | 2.39, 2.34 | 2.41 (ss_hot) | mV | schematic |
+| Offset sigma, other corners | 30 samples at each | 2.02 (ss_cold) | | 2.22 (ff_hot) | mV | extracted |
+| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.93 (ff_cold) | 1.13, 1.11 | 1.35 (ss_hot) | ns | extracted |
+| Propagation delay, falling | as above | 0.94 (ff_cold) | 1.12, 1.11 | 1.34 (ss_hot) | ns | extracted |
+| Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling | 1.28 | | 1.40 | ns | extracted |
 | Propagation delay, model | as above | 0.86 (ff_cold) | 1.05 to 1.07 | 1.30 (ss_hot) | ns | model |
-| Model delay against the transistors | each edge, both common modes | 3.5 (ss_cold) | 6.3 | 7.2 (ff_cold) | % | model and extracted |
-| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 4.6 (ff_cold) | 19, 17 | 70 (ss_cold) | ps | extracted |
+| Model delay against the transistors | each edge, both common modes | 4.3 (ff_hot) | 6.3 | 7.3 (ff_cold) | % | model and extracted |
+| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 0.4 (ff_cold) | 14, 11 | 78 (ss_cold) | ps | extracted |
 | Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2422 (ss_cold) | 2465 | | ps | model |
-| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.24 (ss_cold) | 0.30 | 0.37 (ff_hot) | mV | extracted |
-| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.686, 0.696 | | mA | extracted |
+| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.25 (ss_cold) | 0.30 | 0.38 (ff_hot) | mV | extracted |
+| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.757, 0.767 | | mA | extracted |
 | Termination, differential | | 90.8 (ff_cold) | 107.2 | 124.4 (ss_hot) | ohm | schematic |
-| Trip shift with TESTP, with TESTN | pads shorted | 52.5 (ss_cold) | 59.9, 60.0 | 67.3 (ss_hot) | mV | extracted |
-| The same in every mismatch sample | 30 samples at tt | 50.1 | | 68.3 | mV | extracted |
-| Output common-mode move in a test state | | 0.50 (ff_cold) | 0.54 | 0.92 (ff_hot) | mV | extracted |
-| Headroom, smallest Vds - Vdsat | operating point, the stack with the bias and CMFB devices | 41.9 (ss_hot, 1.35 V) | 93.6, 90.7 | | mV | extracted |
-| Stack margin at plus and minus 100 mV, in every mismatch sample | 30 samples at ss_hot and ff_hot | 2.6 (ss_hot, 1.05 V) | | 64.7 | mV | extracted |
-| Comparator pair and tail margin, in every mismatch sample | as above | 20.6 (ss_hot, 1.35 V) | | 97.2 | mV | extracted |
-| CMFB loop phase margin | | 58.9 (ff_cold) | 61.1, 63.2 | 71.7 (ss_cold) | deg | extracted |
+| Trip shift with TESTP, with TESTN | pads shorted, read at DEC | 52.2 (ss_cold) | 59.6, 59.6 | 67.0 (ss_hot) | mV | extracted |
+| The same in every mismatch sample | 30 samples at tt | 52.5 | | 68.3 | mV | extracted |
+| Output common-mode move in a test state | | 0.58 (ff_cold) | 0.63 | 1.02 (ff_hot) | mV | extracted |
+| Headroom, smallest Vds - Vdsat | operating point, the stack with the bias and CMFB devices | 42.2 (ss_hot, 1.35 V) | 83.3, 80.4 | | mV | extracted |
+| Stack margin at plus and minus 100 mV, in every mismatch sample | 30 samples at ss_hot and ff_hot | 7.7 (ss_hot, 1.35 V) | | 63.9 | mV | extracted |
+| Comparator pair and tail margin, in every mismatch sample | as above | 17.0 (ss_hot, 1.35 V) | | 96.2 | mV | extracted |
+| CMFB loop phase margin | | 59.1 (ff_cold) | 61.4, 63.6 | 72.2 (ss_cold) | deg | extracted |
 | Start-up, settling after the supply ramp | VDD and IREF from zero in 1 us | | 0 | 0 | ns | extracted |
 | Preamplifier gain with its CMFB | comparator load | 1.97 (ff_hot) | 2.48 | 2.98 (ss_cold) | | block |
 | Preamplifier bandwidth | as above | 776 (ss_cold) | 873 | 946 (ff_hot) | MHz | block |
-| Comparator's own hysteresis | alone, about VCMREF | 39.4 (ff_hot) | 73.5 | 81.9 (ss_cold) | mV | block |
+| Comparator's own hysteresis | alone, about VCMREF | 39.4 (ff_hot) | 73.5 | 81.6 (ss_cold) | mV | block |
 
-At the two resistor crossings that no corner holds, `make crossings` on the extracted core gives 0 errors with lock, hysteresis 23.7 to 43.1 mV and a worst delay of 1.40 ns (ss at 1.62 V and 85 C with low resistors). In 30 mismatch samples there the slowest part takes 1.499 ns, which is the tightest figure of the design against the specification's 1.5 ns, and the hysteresis of 43.1 mV is the closest to its 45 mV limit. The README lists every bench there.
+At the two resistor crossings that no corner holds, every bench that `make crossings` runs, run with `signoff sim` on the extracted core, gives 0 errors with lock, hysteresis 23.7 to 43.1 mV and a worst delay of 1.41 ns (ss at 1.62 V and 85 C with low resistors). In 30 mismatch samples there the slowest part takes 1.468 ns, which is the tightest figure of the design against the specification's 1.5 ns, and the hysteresis of 43.1 mV is the closest to its 45 mV limit. The README lists every bench there.
+
+## Power-down and fail-safe
+
+EN low powers the macro down for the sensor's standby. A switch sinks IREF to VSS, so every NMOS current source stops, and VBP, VCMFB and VCASP go to VDD and VCASN to VSS, so that no bias line floats. Every resistor string to VDD (the VCMREF ladder, the VCASP resistor and the VCT string) and the VCASN replica's drain are opened at the top, and a header in silvar_bias cuts the comparator's supply, because its low-Vt output stage would otherwise leak several microamps at ff_hot. OUT and IDLE are held low. The termination is passive and stays, so the host's driver still sees about 107 ohm. Raising EN is the start-up with the supply already up.
+
+The fail-safe defines OUT while the line carries no signal: a host that is off or unplugged (the termination then holds both pads at VCT), a driver that idles at zero differential, or shorted pads. silvar_idle watches the pads with two comparators, one for each polarity. Each is an NMOS pair with its tail under one device and a resistor between the sources, so its drain currents balance where the input is half the tail current times the resistor, about 50 mV, whatever the pair's transconductance. While both sides are inside, a 0.7 uA sink runs a 128 fF capacitor down, and IDLE rises when it passes an inverter's threshold, about 200 ns later. The first excursion outside the window charges the capacitor back at once and releases IDLE within a few nanoseconds, so data after an idle spell is received from its second or third bit. The capacitor starts at VSS and is held there in power-down, so IDLE is set at power-up and on waking, and OUT is defined from the first moment even on an open line whose VCT is still charging. While TESTP or TESTN is high, IDLE is held low, so the test mode still forces both states with the pads shorted. VCT has its own string of three 100 kohm units to 2/3 VDD (67 kohm Thevenin), so open pads settle inside the input common-mode range.
+
+A line that idles at a logic level (plus or minus 100 mV held) is data, not an idle line: OUT follows it and IDLE stays low. During data the input passes through the window only at each edge, far shorter than the assert time, so a 400 Mb/s clock never asserts IDLE. A slow ramp is different: it spends longer than the assert time inside the window, so OUT's static transfer includes the fail-safe, and OUT rises at the window's edge rather than at the comparator's trip point. The hysteresis, offset and test-shift figures above are therefore read at DEC, the comparator's decision.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| VDD current with EN low | 400 Mb/s clock on the pads, IREF from its own supply | | 0.00015 | 0.019 (ff_hot) | uA | extracted |
+| The same at ff, 1.98 V, 85 C | by hand, not a corner | | | 0.022 | uA | extracted |
+| OUT and IDLE in power-down | as above | | low | | | extracted, every corner |
+| Wake, EN rising to the first of a run of right bits | 400 Mb/s clock on the pads | 142 (ff_hot) | 182, 187 | 209 (ss_cold) | ns | extracted |
+| Wake with open pads after a long standby | OUT high after EN rises, never below VDD/2 after it | 0.67 (ff_cold) | 0.93 | 1.40 (ss_cold) | ns | extracted |
+| Window edge where IDLE may assert, each polarity | slow triangle, read at the detector's gain stages | 39.7 (ff_cold) | 50.0, 49.5 | 60.8 (ss_hot) | mV | extracted |
+| Window edge in every mismatch sample | 30 samples at tt and ff_hot | 31.0 | | 59.8 | mV | extracted |
+| Window edge where IDLE releases | as above | 45.9 (ff_cold) | 56.3, 55.8 | 67.2 (ss_hot) | mV | extracted |
+| Assert time | driver idling at the common mode, or pads open | 140 (ff_hot) | 202 | 238 (ss_cold) | ns | extracted |
+| Release time | pads passing -50 mV to IDLE falling | 2.4 (ff_cold) | 3.1 | 5.0 (ss_hot) | ns | extracted |
+| VCT with open pads, 4 us after the driver is removed | | 1.07 (1.62 V corners) | 1.19 | 1.31 (ff_cold) | V | extracted |
+| OUT and IDLE with open pads, or pads shorted at 1.05 and 1.35 V | after the assert time | | high | | | extracted, every corner |
+| PRBS7 errors after 1 us of idle line | 254 bits at 400 Mb/s, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
+| Detector and VCT string current | line idle, tt | | 66 | | uA | schematic |
+| Load of the detector on each pad | AC at 100 MHz | 56 | 57 | 59 | fF | schematic |
+
+The extracted figures are from the whole run, on the extracted core with the termination, bias, CMFB, detector and buffer from their schematics. The two schematic figures are an operating point and an AC run of the detector alone. The modes cost 7 to 11 ps of delay at ss_hot and 8 ps at the slow hot resistor crossing, and 71 uA of supply current at 400 Mb/s (tt).
 
 ## Test procedure for a production tester
 
 The test mode checks the gain path and screens a large offset with DC levels alone.
 
-1. Short PAD_P and PAD_N together and hold them at 1.2 V. Keep IREF at 10 uA and VDD in range.
-2. Raise TESTN. OUT must go low and stay low.
-3. Lower TESTN and raise TESTP. OUT must go high.
-4. Lower TESTP and raise TESTN again. OUT must go low.
+1. Short PAD_P and PAD_N together and hold them at 1.2 V. Keep IREF at 10 uA, EN high and VDD in range.
+2. With both test pins low, wait 0.5 us. OUT and IDLE must be high: the fail-safe has seen an idle line.
+3. Raise TESTN. OUT must go low and stay low, and IDLE must go low.
+4. Lower TESTN and raise TESTP. OUT must go high.
+5. Lower TESTP and raise TESTN again. OUT must go low.
 
-Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.5 to 67.3 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
+Step 2 screens the detector with the same fixture. Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.2 to 67.0 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
 
 ## The checker
 
@@ -133,13 +164,13 @@ The model bench runs all its block decks through the corner's models and cells, 
 
 | Corner | A | f3dB (MHz) | Trip points (mV) | Law n, rise and fall | Model delay (ns) | Transistors (ns) | Error (%) | Eye at 1e-12 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.43, 2.50 | 908, 872 | +36.5, -37.0 | 0.57, 0.60 | 1.05 to 1.07 | 1.10 to 1.12 | 6.3 | 2465 |
-| ss_cold | 2.92, 3.02 | 775, 778 | +40.6, -41.3 | 0.55, 0.57 | 1.05 to 1.13 | 1.08 to 1.14 | 3.5 | 2422 |
-| ss_hot | 2.49, 2.57 | 701, 712 | +40.7, -40.4 | 0.54, 0.59 | 1.28 to 1.30 | 1.32 to 1.34 | 4.2 | 2485 |
-| ff_cold | 2.30, 2.37 | 1122, 1125 | +31.5, -31.5 | 0.60, 0.65 | 0.86 to 0.91 | 0.93 to 0.95 | 7.2 | 2461 |
-| ff_hot | 1.94, 1.98 | 948, 910 | +19.6, -19.7 | 0.58, 0.58 | 1.10 to 1.13 | 1.15 to 1.18 | 4.6 | 2453 |
+| tt | 2.43, 2.50 | 910, 910 | +36.5, -37.0 | 0.57, 0.61 | 1.04 to 1.08 | 1.11 to 1.13 | 6.3 | 2460 |
+| ss_cold | 2.91, 3.02 | 823, 821 | +40.5, -41.2 | 0.55, 0.57 | 1.04 to 1.13 | 1.09 to 1.15 | 4.9 | 2418 |
+| ss_hot | 2.49, 2.57 | 732, 716 | +40.6, -40.4 | 0.54, 0.59 | 1.28 to 1.30 | 1.33 to 1.35 | 4.3 | 2480 |
+| ff_cold | 2.30, 2.37 | 1123, 1083 | +31.5, -32.2 | 0.60, 0.62 | 0.88 to 0.91 | 0.93 to 0.95 | 7.3 | 2458 |
+| ff_hot | 1.94, 1.98 | 953, 913 | +19.6, -19.7 | 0.58, 0.58 | 1.11 to 1.14 | 1.16 to 1.19 | 4.3 | 2462 |
 
-The model's data-dependent delay is under 0.2 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 0.6 to 69 ps, against 4.6 to 70 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.30 to 3.36 ns, `make bathtub`).
+The model's data-dependent delay is under 0.2 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 6.7 to 74 ps, against 0.4 to 78 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.30 to 3.37 ns, `make bathtub` on the extracted core with the modes in place).
 
 ![Trip points](trip_points.png)
 
@@ -159,11 +190,14 @@ The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 37.7 um) are draw
 
 ## Not covered
 
-- The termination, bias, CMFB and buffer are simulated from their schematics with estimated wire, and are not drawn.
+- The termination, bias, CMFB, detector and buffer are simulated from their schematics with estimated wire, and are not drawn.
+- The window's edges are sampled for mismatch at tt and ff_hot only. ss_hot has the widest nominal window (60.8 mV), so a part there could come closer to the 75 mV limit than the sampled 59.8 mV shows.
+- The detector loads each pad with 56 to 59 fF, about twice the plan's 30 fF; the delay rows include it.
+- Power-up on an open line has no row. A scratch copy of `wake_open` with VDD and IREF ramped from zero in 1 us and EN tied to VDD, run once at each corner, kept the filter's capacitor below 15 mV, so IDLE stayed set, and OUT at VDD from the end of the ramp to 4 us.
 - The headroom bench reads each device's Vdsat from a copy of the device held at its terminal voltages, because extraction renumbers the devices. Under mismatch the copy draws its own threshold, so a sampled margin carries an error of about that threshold's sigma (2 to 3 mV for the PMOS cascodes and the comparator's pair).
 - The noise figure leaves out the comparator's own noise, and ngspice's devices are silent in transient, so noise enters the BER through the model alone.
 - The checker's layout is not checked by LVS, since the flow's `make lvs` fails as installed.
 - The checker bench has no case for an error right after a block boundary that follows a block of seven errors, and none for the block counters during hold. A random comparison of the checker against its earlier RTL delayed by two clocks (3 million clocks with holds, resets and slips, run outside the project) found no difference, but it is not a bench of the project.
 - In the prbs bench the transistor-level dfxtp_1 that OUT drives stands for the checker's first flip-flop, and the checker RTL behind it has its own input flop, so the co-simulation has one flop more than the chip. It only adds a clock of latency, which the bench allows for.
 
-The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture.
+The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture. The three curve plots were drawn on the receiver before the power-down and fail-safe modes and were not redrawn. The trip points and the 100 mV delays have since moved by under 0.1 mV and 11 ps. Below the window's edge (about 40 to 61 mV) OUT's delay after a settled state now includes the fail-safe, which holds OUT high, so the transistor points of the delay curve at 20 and 50 mV describe the comparator and no longer OUT.

@@ -123,3 +123,18 @@ The first step of the CMFB repair made only the common-mode parts of the loads l
 ## PRBS7 at 800 Mb/s sampled before the data arrived
 
 The prbs800 bench sampled OUT 1.525 ns after each transmit edge, which the receiver's delay of up to 1.33 ns at ss_hot left 0.05 to 0.18 bit after OUT moved. At ss_hot it gave 258 errors and no lock, hidden because the stretch row runs at tt alone (`signoff sim signoff/silvar.toml prbs800 --corner ss_hot` with the old sampling instant). Both PRBS benches now sample near the middle of the eye over the whole range of delays (2.5 ns after the transmit edge at 400 Mb/s, 1.9 ns at 800 Mb/s), and print where the sampling edge fell (sample_phase_ui, with its least and greatest value over the counted bits).
+
+## The comparator leaked in power-down
+
+With every bias line at its off rail, the VDD pin still drew 3.1 uA at ff_hot (`standby`, against 1 uA). The comparator's low-Vt output devices xm8 and xm9 have their gates on DN and DP, which the diode loads hold at VDD once the tail is off, so they sat at zero Vgs and leaked 1.3 and 1.7 uA into the mirror diode and into the pull-down that holds DEC in power-down. The comparator is drawn, so its supply is now switched instead: a 240 um PMOS header in silvar_bias feeds it from VDDC and opens with EN low. The first header, 100 um long at 0.15 um, leaked 0.75 uA by itself, because the kit's 0.15 um PMOS leaks about 20 nA/um at ff_hot and under 0.01 nA/um at 0.2 um (`signoff sim` of a single device). The header and every PMOS switch that stands off the whole supply are now 0.2 um long. The header drops 6 mV at tt with the comparator's 0.4 mA (operating point of the schematic). Standby current at ff_hot went to 0.02 uA.
+
+## The window detector missed every bit of a 400 Mb/s clock
+
+The first detector had a plain mirror load on each side and a long gain device on the mirror's output. XP swung nearly rail to rail at about 0.14 V/ns, so within a 2.5 ns bit it never reached the gain stage's threshold, and with a 1010 pattern the filter saw an idle line: in `wake` at tt, IDLE asserted again 280 ns after the receiver had released it, and OUT stuck high. A resistor between the load's two drains now turns the current difference into about 100 to 200 mV either side of the diode's voltage, the gain device is a 2 um replica of the loads at their length, the tail sits under the losing device alone (half the source resistance for the same window, so 1.5 times the transconductance), the tail is three units, and the NOR that combines the two sides is skewed to a low threshold. At ss_hot each side's gain stage now pulls INSIDE below 0.7 V within every bit of the clock, and `wake` passes at every corner.
+
+Two sizings on the way moved the window far from its limits, because the gain stage trips where XP meets its own threshold, not where the load balances. With the gain device at 0.5 um against loads at 1 um, its lower threshold made the window 1 to 33 mV over the corners. At twice the loads' current density it read 73 to 103 mV. The gain device is now at the loads' length and density.
+
+
+## The stack's margin in new mismatch draws
+
+Adding the modes' devices changed every mismatch draw of the whole run, and signal_margin_mismatch read -6.7 mV at ss_hot, 1.05 V (sample 12), with 4 of 120 samples below zero and the PMOS cascode M5 the limit; with the old draws its worst had been 2.6 mV. The first power-down switches made it worse: 25 mV across the one above the VCASP resistor and 37 mV across the one above the VCMREF ladder at ss_hot, which moved VCASP and VCMREF down. The switches are now 40 and 20 um wide (5 and 2 mV), and the VCASP resistor went from 20.8 to 19 um, so that VCASP rises and the room at the top of the swing moves from the loads, which had 78 mV at ss_hot, to the cascodes, which had 20.5 mV. At 18 um the loads' low-Vt CMFB part became the limit at ff_hot (3.6 mV). At 19 um the worst of 120 samples is 7.7 mV (ss_hot, 1.35 V, the NMOS cascode M3).
