@@ -72,7 +72,7 @@ mc: tb gds
 	$(SIGNOFF) sim signoff/silvar.toml headroom --corner ss_hot --samples 30
 	$(SIGNOFF) sim signoff/silvar.toml headroom --corner ff_hot --samples 30
 	$(SIGNOFF) sim signoff/silvar.toml delay --corner ss_hot --samples 30
-	$(SIGNOFF) sim signoff/silvar.toml idle_window --corner tt,ff_hot --samples 30
+	$(SIGNOFF) sim signoff/silvar.toml idle_window --corner tt,ss_hot,ff_cold,ff_hot --samples 30
 
 # the drawn core: DRC, LVS and its own rows, then the short benches of the
 # receiver on its extraction at tt

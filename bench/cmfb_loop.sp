@@ -15,10 +15,10 @@ iref vdd vbn dc 10u
 * the receiver's blocks, with the loop opened between the CMFB output (amp)
 * and the load gates (gates) for Middlebrook's voltage and current injection
 xterm padp padn vct 0 silvar_term
-xbias vbn vct vbp vcasn vcasp vcmref vddc vdd vdd 0 silvar_bias
+xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 xpa padp padn outp outn gates vbn vbp vcasn vcasp 0 0 vdd 0 silvar_preamp
 xcm outp outn vcmref amp vbn vbp vdd vdd 0 silvar_cmfb
-xcmp outp outn dec vbn vddc 0 silvar_comp
+xcmp outp outn dec vbn vddcmp 0 silvar_comp
 xbuf dec 0 vdd out vdd 0 silvar_buf
 cwcm amp 0 15f
 cwp outp 0 10f

@@ -10,7 +10,7 @@ silvar comp: the comparator alone, trip points at its own inputs
 vdd vdd 0 {vdd}
 iref vdd vbn dc 10u
 vct vct 0 dc 1.2
-xbias vbn vct vbp vcasn vcasp vcmref vddc vdd vdd 0 silvar_bias
+xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 
 * the preamplifier's outputs seen through the CMFB divider's 1.66 kohm
 vramp ramp 0 pwl(0 -1 100n -1 {100n+tramp} 1 {100n+2*tramp} -1)
@@ -23,7 +23,7 @@ cwn inn 0 10f
 cwo dec 0 10f
 
 * comparator, output buffer and the checker's first flip-flop
-xcmp inp inn dec vbn vddc 0 silvar_comp
+xcmp inp inn dec vbn vddcmp 0 silvar_comp
 xbuf dec 0 vdd out vdd 0 silvar_buf
 vddc vddc 0 {vdd}
 cwire out 0 5f

@@ -1,13 +1,19 @@
 silvar idle_window: the detector's window on each side, from a differential triangle
 
 .param vcm=1.2
-* +vpeak for 50 ns, down to -vpeak in tramp, then back up
+* +vpeak for 50 ns, down to -vpeak in tramp, then back up. The gain stages
+* lag the input by a few ns, so a fast ramp reads each edge low: at 500 ns
+* the edges read 2.3 mV under their values at 5 us. At 5 us an edge comes
+* inside 0.7 to 1.0 mV below the level at which it goes out again, which
+* bounds what is left of the lag.
 .param vpeak=0.12
-.param tramp=500n
+.param tramp=5u
 .csparam half={vdd/2}
 .csparam tdown={50n}
 .csparam tup={50n+tramp}
 .csparam tstop={50n+2*tramp}
+* a point every 0.5 mV of the ramp; the edges are read between points
+.csparam tstep={tramp/500}
 
 vdd vdd 0 {vdd}
 vramp ramp 0 pwl(0 1 50n 1 {50n+tramp} -1 {50n+2*tramp} 1)
@@ -28,7 +34,7 @@ xload 0 out 0 0 vddc vddc q sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save padp padn xrx.xid.zp xrx.xid.zn
-tran 1n $&tstop
+tran $&tstep $&tstop
 let vin = v(padp) - v(padn)
 
 * Each side's gain stage is high while the input is beyond that side's

@@ -14,10 +14,10 @@ iref vdd vbn dc 10u
 
 * the preamplifier with its bias and CMFB, loaded by the comparator
 xterm padp padn vct 0 silvar_term
-xbias vbn vct vbp vcasn vcasp vcmref vddc vdd vdd 0 silvar_bias
+xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 xpa padp padn outp outn vcmfb vbn vbp vcasn vcasp 0 0 vdd 0 silvar_preamp
 xcm outp outn vcmref vcmfb vbn vbp vdd vdd 0 silvar_cmfb
-xcmp outp outn dec vbn vddc 0 silvar_comp
+xcmp outp outn dec vbn vddcmp 0 silvar_comp
 xbuf dec 0 vdd out vdd 0 silvar_buf
 cwcm vcmfb 0 15f
 cwp outp 0 10f

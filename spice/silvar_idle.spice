@@ -19,30 +19,34 @@ xrt9 RT8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35
 * rs between the two sources. At the side's edge the two drain currents are
 * equal, so rs carries half the tail and the edge is half the tail times rs,
 * whatever the pair's gm. The tail is three copies of the IREF diode, so
-* the window follows the resistor alone: about 50 mV at tt, 40 to 61 mV over
-* the corners.
+* the window follows the resistor alone: about 52 mV at tt, 41 to 62 mV over
+* the corners. rs is centred so that the 30-sample extremes, at ff_cold and
+* ss_hot, stand about as far from 25 mV as from 75 mV.
 
 * P side: ZP rises once PAD_P - PAD_N exceeds the window. rx between the
-* drains halves the load's current difference and turns it into XP - PD,
-* 100 to 200 mV either way at 100 mV in, so XP swings little and crosses PD
-* within a bit; a plain mirror load swung XP close to the rail and missed
-* every bit of a 400 Mb/s clock. No current flows in rx at balance, so it
-* does not move the edge. The pair is 8 um wide for the window's sigma.
+* drains turns the load's current difference into XP - PD: 0.13 to 0.22 V
+* with the line idle, -0.16 to -0.22 V at 100 mV in and 0.37 to 0.56 V at
+* -100 mV (operating points over the corners), so XP swings little and
+* crosses PD within a bit; a plain mirror load swung XP close to the rail
+* and missed every bit of a 400 Mb/s clock. No current flows in rx at
+* balance, so it does not move the edge. The pair is 8 um wide for the
+* window's sigma.
 xpt PSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
-xprs PSA PSB VSS sky130_fd_pr__res_high_po w=1.41 l=11
+xprs PSA PSB VSS sky130_fd_pr__res_high_po w=1.41 l=10.75
 xpa XP PAD_P PSA VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpb PD PAD_N PSB VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpla XP PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xplb PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xprx XP PD VSS sky130_fd_pr__res_high_po w=0.35 l=50
-* Gain stage at about the loads' length and density, so it trips where XP
-* crosses PD. At 0.5 um its lower threshold shrank the window to a few mV.
+* Gain stage at the loads' length. At its trip its sink's 6 uA gives it
+* about the loads' current per square, so it trips near where XP crosses PD.
+* At 0.5 um its lower threshold shrank the window to a few mV.
 xpg ZP XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xps ZP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * N side, the mirror image
 xnt NSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
-xnrs NSA NSB VSS sky130_fd_pr__res_high_po w=1.41 l=11
+xnrs NSA NSB VSS sky130_fd_pr__res_high_po w=1.41 l=10.75
 xna XN PAD_N NSA VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnb ND PAD_P NSB VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnla XN ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

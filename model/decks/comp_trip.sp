@@ -7,7 +7,7 @@ silvar model comp_trip: the comparator alone, slow triangle about VCMREF
 vdd vdd 0 {vdd}
 iref vdd vbn dc 10u
 vct vct 0 dc 1.2
-xbias vbn vct vbp vcasn vcasp vcmref vddc vdd vdd 0 silvar_bias
+xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 
 vramp ramp 0 pwl(0 -1 100n -1 {100n+tramp} 1 {100n+2*tramp} -1)
 esp sp vcmref ramp 0 {vpeak/2}
@@ -18,7 +18,7 @@ cwp inp 0 10f
 cwn inn 0 10f
 cwo dec 0 10f
 
-xcmp inp inn dec vbn vddc 0 silvar_comp
+xcmp inp inn dec vbn vddcmp 0 silvar_comp
 xbuf dec 0 vdd out vdd 0 silvar_buf
 vddc vddc 0 {vdd}
 cwire out 0 5f

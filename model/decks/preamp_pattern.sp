@@ -13,10 +13,10 @@ vdd vdd 0 {vdd}
 iref vdd vbn dc 10u
 
 xterm padp padn vct 0 silvar_term
-xbias vbn vct vbp vcasn vcasp vcmref vddc vdd vdd 0 silvar_bias
+xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 xpa padp padn outp outn vcmfb vbn vbp vcasn vcasp 0 0 vdd 0 silvar_preamp
 xcm outp outn vcmref vcmfb vbn vbp vdd vdd 0 silvar_cmfb
-xcmp outp outn dec vbn vddc 0 silvar_comp
+xcmp outp outn dec vbn vddcmp 0 silvar_comp
 xbuf dec 0 vdd out vdd 0 silvar_buf
 cwcm vcmfb 0 15f
 cwpp padp 0 20f

@@ -126,15 +126,22 @@ The prbs800 bench sampled OUT 1.525 ns after each transmit edge, which the recei
 
 ## The comparator leaked in power-down
 
-With every bias line at its off rail, the VDD pin still drew 3.1 uA at ff_hot (`standby`, against 1 uA). The comparator's low-Vt output devices xm8 and xm9 have their gates on DN and DP, which the diode loads hold at VDD once the tail is off, so they sat at zero Vgs and leaked 1.3 and 1.7 uA into the mirror diode and into the pull-down that holds DEC in power-down. The comparator is drawn, so its supply is now switched instead: a 240 um PMOS header in silvar_bias feeds it from VDDC and opens with EN low. The first header, 100 um long at 0.15 um, leaked 0.75 uA by itself, because the kit's 0.15 um PMOS leaks about 20 nA/um at ff_hot and under 0.01 nA/um at 0.2 um (`signoff sim` of a single device). The header and every PMOS switch that stands off the whole supply are now 0.2 um long. The header drops 6 mV at tt with the comparator's 0.4 mA (operating point of the schematic). Standby current at ff_hot went to 0.02 uA.
+With every bias line at its off rail, the VDD pin still drew 3.1 uA at ff_hot (`standby`, against 1 uA). The comparator's low-Vt output devices xm8 and xm9 have their gates on DN and DP, which the diode loads hold at VDD once the tail is off, so they sat at zero Vgs and leaked 1.3 and 1.7 uA into the mirror diode and into the pull-down that holds DEC in power-down. The comparator is drawn, so its supply is now switched instead: a 240 um PMOS header in silvar_bias feeds it from VDDC and opens with EN low. The first header, 100 um long at 0.15 um, leaked 0.75 uA by itself, because the kit's 0.15 um PMOS leaks about 20 nA/um at ff_hot and under 0.01 nA/um at 0.2 um (`signoff sim` of a single device). The header and every PMOS switch that stands off the whole supply are now 0.2 um long. The header drops 3 to 8 mV over the corners, the most with the comparator's inputs balanced, where it draws 0.26 to 0.42 mA (operating points with the extracted core). Standby current at ff_hot went to 0.02 uA.
 
 ## The window detector missed every bit of a 400 Mb/s clock
 
-The first detector had a plain mirror load on each side and a long gain device on the mirror's output. XP swung nearly rail to rail at about 0.14 V/ns, so within a 2.5 ns bit it never reached the gain stage's threshold, and with a 1010 pattern the filter saw an idle line: in `wake` at tt, IDLE asserted again 280 ns after the receiver had released it, and OUT stuck high. A resistor between the load's two drains now turns the current difference into about 100 to 200 mV either side of the diode's voltage, the gain device is a 2 um replica of the loads at their length, the tail sits under the losing device alone (half the source resistance for the same window, so 1.5 times the transconductance), the tail is three units, and the NOR that combines the two sides is skewed to a low threshold. At ss_hot each side's gain stage now pulls INSIDE below 0.7 V within every bit of the clock, and `wake` passes at every corner.
+The first detector had a plain mirror load on each side and a long gain device on the mirror's output. XP swung nearly rail to rail at about 0.14 V/ns, so within a 2.5 ns bit it never reached the gain stage's threshold, and with a 1010 pattern the filter saw an idle line: in `wake` at tt, IDLE asserted again 280 ns after the receiver had released it, and OUT stuck high. A resistor between the load's two drains now holds XP within 0.13 to 0.22 V above the diode's voltage with the line idle and 0.16 to 0.22 V below it at 100 mV beyond the edge (0.37 to 0.56 V above at 100 mV the other way), the gain device is 2 um wide at the loads' length, the tail sits under the losing device alone (half the source resistance for the same window, so 1.5 times the transconductance), the tail is three units, and the NOR that combines the two sides is skewed to a low threshold. At ss_hot each side's gain stage now pulls INSIDE below 0.7 V within every bit of the clock, and `wake` passes at every corner.
 
-Two sizings on the way moved the window far from its limits, because the gain stage trips where XP meets its own threshold, not where the load balances. With the gain device at 0.5 um against loads at 1 um, its lower threshold made the window 1 to 33 mV over the corners. At twice the loads' current density it read 73 to 103 mV. The gain device is now at the loads' length and density.
-
+Two sizings on the way moved the window far from its limits, because the gain stage trips where XP meets its own threshold, not where the load balances. With the gain device at 0.5 um against loads at 1 um, its lower threshold made the window 1 to 33 mV over the corners. At twice the loads' current density it read 73 to 103 mV. The gain device is now at the loads' length, and at its trip its sink's 6 uA gives it about the loads' current per square.
 
 ## The stack's margin in new mismatch draws
 
 Adding the modes' devices changed every mismatch draw of the whole run, and signal_margin_mismatch read -6.7 mV at ss_hot, 1.05 V (sample 12), with 4 of 120 samples below zero and the PMOS cascode M5 the limit; with the old draws its worst had been 2.6 mV. The first power-down switches made it worse: 25 mV across the one above the VCASP resistor and 37 mV across the one above the VCMREF ladder at ss_hot, which moved VCASP and VCMREF down. The switches are now 40 and 20 um wide (5 and 2 mV), and the VCASP resistor went from 20.8 to 19 um, so that VCASP rises and the room at the top of the swing moves from the loads, which had 78 mV at ss_hot, to the cascodes, which had 20.5 mV. At 18 um the loads' low-Vt CMFB part became the limit at ff_hot (3.6 mV). At 19 um the worst of 120 samples is 7.7 mV (ss_hot, 1.35 V, the NMOS cascode M3).
+
+## The block decks bypassed the comparator's header
+
+The comparator and model decks that build the receiver from its blocks (`comp`, and the model's comp_step, comp_trip and preamp_pattern) named the bias block's switched supply `vddc`, the net of the ideal source that feeds the bench's flip-flop. The header was shorted, and the comparator in those decks ran from the ideal supply without the header's 3 to 8 mV drop. Every deck that builds the receiver from its blocks now names the comparator's supply `vddcmp`, and the model bench and the comparator's own hysteresis were run again.
+
+## The window read low and sat close to its upper limit
+
+The first `idle_window` bench ran its triangle in 500 ns. The gain stages lag the input by a few nanoseconds, so each edge read 2.3 mV below its value with a ten times slower triangle, at every corner. Read at 5 us, where an edge comes inside 0.7 to 1.0 mV before it goes out again, 30 samples at ss_hot, which the rows had not sampled, reached 73.6 mV against the 75 mV limit, and 30 samples at ff_cold 29.1 mV against 25 mV (`signoff sim signoff/silvar.toml idle_window` with samples). The triangle now takes 5 us with a point every 0.5 mV, the mismatch rows sample ss_hot and ff_cold beside tt and ff_hot, and the source resistors went from 11 to 10.75 um, which puts the extremes at 28.3 and 72.3 mV. The margins are still about 3 mV each way in 30 samples. The window's sigma is 4 to 5 mV, so a wider margin needs a smaller sigma (larger pair and loads), not a shift.
