@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - A window sensed at the preamplifier's outputs would have closed its budget to plus or minus 10 % over the gain's spread.
      - medium
      - silvar_idle senses the pads. Each side is an NMOS pair whose tail sits under the device that must lose, with a resistor between the sources, so the side's edge is half the tail times the resistor whatever the pair's gm (RV-13).
-     - ``idle_window`` (whole run, extracted core): 39.7 (ff_cold, 1.35 V) to 60.8 mV (ss_hot) on each side at every corner and both common modes, 49.5 to 50.0 mV at tt; in 30 samples at tt and ff_hot, both common modes, 31.0 to 59.8 mV. At the resistor crossings 47.6 to 52.7 mV. Sigma over 30 samples at tt, 1.2 V, is 3.5 to 3.8 mV; with the mismatch of the loads switched off it falls to 2.5 to 2.7 mV (scratch copies, kit's mult parameter), so the lvt loads give the largest part. ``fault_idle_one_side`` (the N side built without its source resistor) fails idle_window_low at every corner, -0.9 to 3.1 mV. Closed.
+     - ``idle_window`` with a 5 us triangle (whole run, extracted core): 41.2 (ff_cold, 1.35 V) to 61.9 mV (ss_hot, 1.35 V) on each side at every corner and both common modes, 50.8 to 51.3 mV at tt; in 30 samples at tt, ss_hot, ff_cold and ff_hot, both common modes, 28.3 (ff_cold) to 72.3 mV (ss_hot). A 500 ns triangle had read every edge 2.3 mV low, and its samples at tt and ff_hot alone had missed the two corners where the edges come nearest their limits (failure notes). The sigma over 30 samples is 4 to 5 mV, against the plan's 2 mV, so the sampled extremes stand only about 3 mV inside 25 and 75 mV after the source resistors were centred; with the 500 ns triangle at tt, 1.2 V, it fell from 3.5 to 3.8 mV to 2.5 to 2.7 mV with the mismatch of the loads switched off (scratch copies, kit's mult parameter), so the lvt loads give the largest part. At the resistor crossings 48.9 to 53.9 mV. ``fault_idle_one_side`` (the N side built without its source resistor) fails idle_window_low at every corner, 1.2 to 5.2 mV. Met in every sample; the sigma stays open as an aim.
    * - DR-21
      - Waking on an open line after a long standby left OUT undefined for microseconds while VCT recharged.
      - high
@@ -191,7 +191,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - In power-down the VDD pin drew 3.1 uA at ff_hot. The comparator's low-Vt output devices sat at zero Vgs with their gates on DN and DP, which the diode loads pull to VDD, and leaked into the mirror diode and into DEC's pull-down.
      - high
      - The comparator's supply VDDC comes through a 240 um PMOS header in silvar_bias, off in power-down. The header and every PMOS switch that stands off the whole supply are 0.2 um long, since the kit's 0.15 um PMOS leaks about 20 nA/um at ff_hot.
-     - ``standby`` (whole run): 0.019 uA at ff_hot, under 0.001 uA at the other corners; at ff, 1.98 V, 85 C by hand 0.022 uA. The header drops 6 mV at tt with the comparator's 0.4 mA (operating-point deck, schematic). ``fault_standby_string`` (the VCMREF ladder tied to VDD) fails standby_current at every corner, 6.7 to 10.8 uA. Closed.
+     - ``standby`` (whole run): 0.019 uA at ff_hot, under 0.001 uA at the other corners; at ff, 1.98 V, 85 C by hand 0.022 uA. The header drops 3 to 8 mV over the corners: 7.0 mV at tt with the comparator's inputs balanced (0.40 mA) and 3.3 mV with 100 mV in (0.19 mA) (operating points of the receiver with the extracted core, scratch deck). ``fault_standby_string`` (the VCMREF ladder tied to VDD) fails standby_current at every corner, 6.7 to 10.8 uA. Closed.
    * - RV-12
      - Adding the modes' devices changed every mismatch draw, and signal_margin_mismatch read -6.7 mV (ss_hot, 1.05 V, sample 12), 4 of 120 below zero, with the PMOS cascode M5 the limit. The first switches at the top of the VCASP resistor and of the VCMREF ladder also dropped 25 and 37 mV at ss_hot.
      - high
@@ -200,8 +200,8 @@ The plan was reviewed before any circuit was designed. A second reading of the p
    * - RV-13
      - The first detector, with a plain mirror load and a long gain device on each side, missed every bit of a 400 Mb/s clock, so IDLE asserted during data and OUT stuck high (``wake`` at tt).
      - high
-     - A resistor between each side's drains limits the swing to 100 to 200 mV about the diode, the gain device is a replica of the loads at their length and density, the tail is three IREF units under one device, and the NOR of the two sides has a low threshold (failure notes).
-     - ``wake``, ``dcd``, ``prbs`` and ``prbs800`` at every corner in the whole run, with IDLE never asserted during data: all rows met. The detector and the VCT string draw 66 uA at tt with the line idle (two tails of 28.7 uA, 1.5 uA in each gain stage and 5.5 uA in the string; operating point of the schematic) and about 71 uA while a side is outside, against the plan's 60 uA; the supply current at 400 Mb/s rose from 0.686 and 0.696 to 0.757 and 0.767 mA. Closed.
+     - A resistor between each side's drains holds XP within 0.13 to 0.22 V above the diode with the line idle and 0.16 to 0.22 V below it at 100 mV beyond the edge, the gain device is at the loads' length and, at its trip, about their current per square, the tail is three IREF units under one device, and the NOR of the two sides has a low threshold (failure notes).
+     - ``wake``, ``dcd``, ``prbs`` and ``prbs800`` at every corner in the whole run, with IDLE never asserted during data: all rows met. The detector and the VCT string draw 66 uA at tt with the line idle (two tails of 28.7 uA, 1.5 uA in each gain stage and 5.5 uA in the string; operating point of the schematic) and about 70 uA while a side is outside, against the plan's 60 uA; the supply current at 400 Mb/s rose from 0.686 and 0.696 to 0.757 and 0.767 mA. Closed.
    * - Delay
      - The slow hot crossing left 30 ps of the 1.5 ns for the gate, the detector's load and the macro's wiring.
      - medium

@@ -36,7 +36,7 @@ The extracted columns are from one whole run of `.ci/run` on a fresh clone of th
 | Headroom at the operating point, the stack with the bias and CMFB devices | 0 mV | 42.2 mV (ss_hot, 1.35 V) | 83.3 mV | 42.2 mV (ss_hot, 1.35 V) | met |
 | CMFB phase margin | 45 deg | 58.9 deg (ff_cold) | 61.4 deg | 59.1 deg (ff_cold) | met |
 | Start-up, settling after the supply ramp | 1000 ns | 0 ns | 0 ns | 0 ns | met |
-| Model delay against the extracted transistors, at the same corner | 15 % | 5.8 % (ff_cold) | 6.3 % | 7.3 % (ff_cold) | met |
+| Model delay against the extracted transistors, at the same corner | 15 % | 5.8 % (ff_cold) | 6.3 % | 7.2 % (ff_cold) | met |
 | Checker bench: failed cases of 9 | 0 | 0 | 0 | (no corners) | met |
 | Checker reset test: outputs unknown after reset | 0 | 0 | 0 | (no corners) | met |
 | Checker setup slack at 400 MHz, 5 % derate, worst of ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | 0.11 ns | 0.11 ns (ss_n40C_1v60) | (flow corners) | met |
@@ -60,11 +60,11 @@ The project adds rows of its own, judged in the same runs:
 | Hysteresis in every one of those samples | 15 to 45 mV | 18.9 to 37.3 mV | | 19.2 (ff_hot) to 38.1 mV (ss_hot) | met |
 | Stack margin at plus and minus 100 mV, 30 samples at ss_hot and ff_hot | 0 mV | 1.1 mV (ss_hot, 1.35 V) | | 7.7 mV (ss_hot, 1.35 V) to 63.9 mV | met |
 | Comparator pair and tail margin, the same samples | 0 mV | 15.0 mV (ss_hot, 1.35 V) | | 17.0 mV (ss_hot, 1.35 V) to 96.2 mV | met |
-| Delay, rising, 30 samples at ss_hot | 1.5 ns | 1.13 to 1.23 ns | | 1.29 to 1.39 ns | met |
+| Delay, rising, 30 samples at ss_hot | 1.5 ns | 1.12 to 1.23 ns | | 1.29 to 1.39 ns | met |
 | Delay, falling, 30 samples at ss_hot | 1.5 ns | 1.09 to 1.19 ns | | 1.28 to 1.40 ns | met |
 | PRBS7 errors and lock at 800 Mb/s at every corner | 0, 1 | 0, 1 | 0, 1 | 0, 1 (all corners) | met |
 | Termination, differential | 90 to 125 ohm | 90.8 to 124.4 ohm | 107.2 ohm | 90.8 (ff_cold) to 124.4 ohm (ss_hot) | met |
-| Model hysteresis at the input, at each end of the common-mode range | 15 to 45 mV | 20.0 to 31.9 mV | 29.4 and 30.3 mV | 19.9 (ff_hot) to 32.5 mV (ss_hot) | met |
+| Model hysteresis at the input, at each end of the common-mode range | 15 to 45 mV | 20.0 to 31.9 mV | 29.3 and 30.3 mV | 19.9 (ff_hot) to 32.5 mV (ss_hot) | met |
 
 The two modes of the second stage have rows of their own in the same configuration, at every corner and both common modes unless a row says otherwise. Their blocks (silvar_idle, and the switches in silvar_bias, silvar_cmfb and silvar_buf) are schematics in both columns.
 
@@ -74,24 +74,24 @@ The two modes of the second stage have rows of their own in the same configurati
 | OUT and IDLE low in power-down | 1, 1 | 1, 1 | 1, 1 | 1, 1 (all corners) | met |
 | Wake, EN rising to the first of the right bits | 1000 ns | 132 to 224 ns | 182, 187 ns | 142 (ff_hot) to 209 ns (ss_cold) | met |
 | Wake with open pads: OUT high after EN, no low glitch | 1 | 1 | 1 | 1 (all corners) | met |
-| Window edge, negative side | 25 to 75 mV | 39.7 to 60.8 mV | 50.0, 49.5 mV | 39.7 (ff_cold) to 60.8 mV (ss_hot) | met |
-| Window edge, positive side | 25 to 75 mV | 39.7 to 60.8 mV | 50.0, 49.5 mV | 39.7 (ff_cold) to 60.8 mV (ss_hot) | met |
-| The two edges, 30 samples at tt and ff_hot | 25 to 75 mV | 38.2 to 60.4 mV | | 31.0 (ff_hot, 1.35 V) to 59.8 mV | met |
+| Window edge, negative side, 5 us triangle | 25 to 75 mV | 41.2 to 61.9 mV | 51.3, 50.8 mV | 41.2 (ff_cold) to 61.9 mV (ss_hot) | met |
+| Window edge, positive side, 5 us triangle | 25 to 75 mV | 41.2 to 61.9 mV | 51.3, 50.8 mV | 41.2 (ff_cold) to 61.9 mV (ss_hot) | met |
+| The two edges, 30 samples at tt, ss_hot, ff_cold and ff_hot | 25 to 75 mV | 35.6 to 72.9 mV | | 28.3 (ff_cold, 1.35 V) to 72.3 mV (ss_hot, 1.35 V) | met |
 | Plus and minus 100 mV held 5 us: OUT follows, IDLE low | 1 | 1 | 1 | 1 (all corners) | met |
 | Pads driven to the common mode: OUT and IDLE high | 1 | 1 | 1 | 1 (all corners) | met |
 | Assert time | 100 to 500 ns | 140 to 238 ns | 202 ns | 140 (ff_hot) to 238 ns (ss_cold) | met |
-| Release time, from the pads passing -50 mV | 10 ns | 2.3 to 4.9 ns | 3.1 ns | 5.0 ns (ss_hot) | met |
+| Release time, from the pads passing -50 mV | 10 ns | 2.3 to 4.8 ns | 3.1 ns | 5.0 ns (ss_cold) | met |
 | Pads open, driver removed: OUT and IDLE high | 1 | 1 | 1 | 1 (all corners, 1.2 V before) | met |
 | PRBS7 errors and lock after 1 us of idle line | 0, 1 | 0, 1 | 0, 1 | 0, 1 (all corners) | met |
 
-At the leakiest point of the ranges, ff at 1.98 V and 85 C, which no corner holds, `signoff sim signoff/silvar.toml standby --corner ff_cold --at temp=85` gives 0.022 uA at both common modes (extracted core). With open pads, VCT reaches 1.07 V at the 1.62 V corners, 1.19 V at tt and 1.31 V at ff_cold within 4 us (`idle_open`). The trip and testshift benches read DEC, the comparator's decision, because OUT's static transfer now includes the fail-safe; at every corner and both common modes they give the hysteresis within 0.10 mV, the offset within 0.05 mV and the test shifts within 0.55 mV of what they read from OUT on the receiver before the modes (`signoff sim`, extracted core). `fault_standby_string` (the VCMREF ladder tied to VDD without its switch) fails standby_current at every corner (6.7 to 10.8 uA), and `fault_idle_one_side` (the detector's N side without its source resistor) fails idle_window_low at every corner (-0.9 to 3.1 mV).
+At the leakiest point of the ranges, ff at 1.98 V and 85 C, which no corner holds, `signoff sim signoff/silvar.toml standby --corner ff_cold --at temp=85` gives 0.022 uA at both common modes (extracted core). With open pads, VCT reaches 1.07 V at the 1.62 V corners, 1.19 V at tt and 1.31 V at ff_cold within 4 us (`idle_open`). The trip and testshift benches read DEC, the comparator's decision, because OUT's static transfer now includes the fail-safe; at every corner and both common modes they give the hysteresis within 0.10 mV, the offset within 0.05 mV and the test shifts within 0.55 mV of what they read from OUT on the receiver before the modes (`signoff sim`, extracted core). `fault_standby_string` (the VCMREF ladder tied to VDD without its switch) fails standby_current at every corner (6.7 to 10.8 uA), and `fault_idle_one_side` (the detector's N side without its source resistor) fails idle_window_low at every corner (1.2 to 5.2 mV).
 
 The mismatch samples of the two columns are different draws, because the drawn core's extraction has other devices than its schematic, and the modes' devices changed every draw of both against the tables of the first landing. The termination is a schematic block in both columns. Two more configurations judge the views apart. `signoff/schematic.toml` holds the offset sigma from the schematic, which the specification asks for as well as the extracted one: 2.39 mV at tt and 2.41 mV at ss_hot over 30 samples (SIGNOFF PASS). `signoff/core.toml` runs DRC, LVS and extraction of the drawn cells and one row on each block alone, at tt, ss_cold and ff_hot, on the extraction (SIGNOFF PASS):
 
 | Cell | Area | DRC (KLayout deck and Magic) | LVS | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | silvar_preamp | 1314.6 um2 | 0 errors | matched | differential gain with the CMFB, comparator load | 1.8 to 3.5 | 2.48 | 2.98 | 1.97 |
-| silvar_comp | 582.1 um2 | 0 errors | matched | the comparator's own hysteresis, alone about VCMREF | 30 to 90 mV | 73.5 mV | 81.6 mV | 39.4 mV |
+| silvar_comp | 582.1 um2 | 0 errors | matched | the comparator's own hysteresis, alone about VCMREF | 30 to 90 mV | 73.4 mV | 81.4 mV | 39.3 mV |
 
 The areas are signoff's area_um2 figures. The receiver's hysteresis is the comparator's own divided by the preamplifier's gain, so each block is held to the window that keeps the quotient within 15 to 45 mV. The preamplifier's bandwidth from the same bench is 873 MHz at tt, 776 MHz at ss_cold and 946 MHz at ff_hot.
 
@@ -103,19 +103,19 @@ At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, 
 | `trip`: hysteresis | 42.0 to 43.1 mV | 23.7 to 24.5 mV |
 | `delay`: worst edge | 1.41 ns | 0.94 ns |
 | `delay`: worst edge in 30 samples | 1.47 ns (1.468, falling, 1.05 V) | |
-| `dcd` | 51 ps | 3.5 ps |
+| `dcd` | 51 ps | 3.4 ps |
 | `testmode`: both states forced, common-mode move | yes, 1.5 mV | yes, 0.4 mV |
-| `testshift`: TESTP, TESTN | 66.1, 66.0 mV | 53.5, 53.5 mV |
+| `testshift`: TESTP, TESTN | 66.1, 66.0 mV | 53.6, 53.5 mV |
 | `headroom`: margin, signal margin, comparator margin | 31.5, 13.7, 30.1 mV | 125.4, 110.9, 306.3 mV |
 | `cmfb_loop`: phase margin | 61.4 deg | 63.1 deg |
 | `startup`: settling | 0 ns | 0 ns |
 | `noise`: preamplifier gain, input noise | 1.89, 0.38 mV | 3.13, 0.25 mV |
-| `comp`: the comparator's own hysteresis | 76.1 mV | 68.8 mV |
+| `comp`: the comparator's own hysteresis | 75.9 mV | 68.3 mV |
 | `standby`: VDD current with EN low | 0.0008 uA | 0.0002 uA |
 | `wake`: EN to the first of the right bits | 177 ns | 197 ns |
 | `wake_open`: OUT high after EN, VCT after 4 us | 1.35 ns, 1.07 V | 0.67 ns, 1.30 V |
-| `idle_window`: each edge | 47.6 to 48.6 mV | 52.6 to 52.7 mV |
-| `idle`: held levels, shorted pads, assert, release | right, high, 168 ns, 4.1 ns | right, high, 232 ns, 2.8 ns |
+| `idle_window`: each edge, 5 us triangle | 48.9 to 50.0 mV | 53.9 mV |
+| `idle`: held levels, shorted pads, assert, release | right, high, 168 ns, 3.9 ns | right, high, 232 ns, 2.8 ns |
 | `idle_open`: OUT and IDLE, VCT | high, 1.07 V | high, 1.31 V |
 
 The slow hot crossing is the tightest point of the delay, 1.41 ns against 1.5 ns, and of the hysteresis, 43.1 mV against 45 mV, because its low resistors lower the preamplifier's gain. In 30 mismatch samples there the slowest part reaches 1.468 ns. The gate in the data path and the detector's load on the pads took 8 ps of the 30 ps that the second stage's gate, detector and the macro's wiring share there, so about 20 ps is left for the wiring of the third stage. These samples are a new draw: adding the modes' devices changed every draw, and the same bench read 1.499 ns in the draw before. The supply current at 400 Mb/s is 0.757 and 0.767 mA, of which the detector and the VCT string take 66 uA with the line idle. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. No row of signoff's checks stands there; it lists the rest of the macro's layout, which the third stage draws.
@@ -161,9 +161,9 @@ Where simulation moved a figure of the plan, the design follows the simulation:
 | Comparator pair and loads | one finger each | two fingers each; the pair drawn A B B A, each load's two fingers about its own drain strip, with a dummy at each end of the load rows | they set the offset and the hysteresis, so the pair is interdigitated and the latch nodes DN and DP see the same drain area, edges and wiring |
 | CMFB | differential pair | pair into a low-Vt diode beside a 15 uA source, the same load on both sides, a 1.5 kohm and 5 pF lag network at VCMFB | the pair's gain into the shunted diode is twice a plain diode's, so the output common mode's sigma is 5 mV rather than 13.5 mV at ss_hot (`headroom` with 30 samples), and the loop's phase margin stays above 58 degrees (`cmfb_loop` bench) |
 | Power-down switches | at the top of each string | PMOS 0.2 um long, 20 to 40 um wide at the VCMREF ladder and the VCASP resistor | the kit's 0.15 um PMOS leaks about 20 nA/um at ff_hot; the wide switches drop 2 and 5 mV, where the first sizes dropped 37 and 25 mV and moved VCMREF and VCASP |
-| Comparator supply | VDD | VDDC, through a 240 by 0.2 um PMOS header in silvar_bias that opens in power-down | the drawn comparator's low-Vt output stage leaked 3.1 uA at ff_hot with EN low; the header drops 6 mV at tt |
+| Comparator supply | VDD | VDDC, through a 240 by 0.2 um PMOS header in silvar_bias that opens in power-down | the drawn comparator's low-Vt output stage leaked 3.1 uA at ff_hot with EN low; the header drops 3 to 8 mV over the corners |
 | VCASP resistor | | 19 um (0.19 V at tt), from 20.8 um | the modes' devices changed every mismatch draw and the PMOS cascodes went 6.7 mV into triode in the worst sample at ss_hot; a higher VCASP gives them room from the loads |
-| Fail-safe window | two comparators with built-in offsets | each an NMOS pair with one 29 uA tail under the losing device and about 3.5 kohm between the sources, a resistor between the load's drains and a replica gain stage | the edge is half the tail times the resistor, 40 to 61 mV over the corners; a mirror load swung too far to follow a 400 Mb/s clock |
+| Fail-safe window | two comparators with built-in offsets | each an NMOS pair with one 29 uA tail under the losing device and about 3.6 kohm between the sources, a resistor between the load's drains and a gain stage at the loads' length | the edge is half the tail times the resistor, 41 to 62 mV over the corners; a mirror load swung too far to follow a 400 Mb/s clock. The sigma over 30 samples is 4 to 5 mV, against the plan's 2 mV, so the sampled extremes stand only about 3 mV inside the limits |
 | Assert filter | | 0.7 uA into 128 fF of MIM, started and held at VSS | about 200 ns, 140 to 238 ns over the corners; starting at VSS sets IDLE at power-up and on waking |
 | Detector and VCT string current | 60 uA | 66 uA at tt with the line idle | the tails set the detector's speed at ss_hot |
 | Detector load on each pad | 30 fF | 56 to 59 fF (AC run, schematic) | the pair is 8 by 1 um for the window's sigma; behind about 26 ohm it costs under 2 ps |

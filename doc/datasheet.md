@@ -68,17 +68,17 @@ Min and max are over the five corners and both common modes, and typ is tt (both
 | PRBS7 bit errors at 800 Mb/s | 254 bits, 100 mV, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
 | Hysteresis, input-referred | slow triangle, read at DEC | 20.9 (ff_hot) | 32.4, 31.4 | 34.7 (ss_hot) | mV | extracted |
 | Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 19.2 | | 38.1 | mV | extracted |
-| Hysteresis, model | comparator's own over the preamplifier's gain | 19.9 (ff_hot) | 29.4, 30.3 | 32.5 (ss_hot) | mV | model |
+| Hysteresis, model | comparator's own over the preamplifier's gain | 19.9 (ff_hot) | 29.3, 30.3 | 32.5 (ss_hot) | mV | model |
 | Offset sigma | 30 samples at tt | | 2.08, 2.07 | | mV | extracted |
 | Offset sigma | 30 samples at tt and ss_hot | | 2.39, 2.34 | 2.41 (ss_hot) | mV | schematic |
 | Offset sigma, other corners | 30 samples at each | 2.02 (ss_cold) | | 2.22 (ff_hot) | mV | extracted |
 | Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.93 (ff_cold) | 1.13, 1.11 | 1.35 (ss_hot) | ns | extracted |
 | Propagation delay, falling | as above | 0.94 (ff_cold) | 1.12, 1.11 | 1.34 (ss_hot) | ns | extracted |
 | Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling | 1.28 | | 1.40 | ns | extracted |
-| Propagation delay, model | as above | 0.86 (ff_cold) | 1.05 to 1.07 | 1.30 (ss_hot) | ns | model |
-| Model delay against the transistors | each edge, both common modes | 4.3 (ff_hot) | 6.3 | 7.3 (ff_cold) | % | model and extracted |
-| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 0.4 (ff_cold) | 14, 11 | 78 (ss_cold) | ps | extracted |
-| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2422 (ss_cold) | 2465 | | ps | model |
+| Propagation delay, model | as above | 0.88 (ff_cold) | 1.04 to 1.08 | 1.30 (ss_hot) | ns | model |
+| Model delay against the transistors | each edge, both common modes | 4.3 (ff_hot) | 6.3 | 7.2 (ff_cold) | % | model and extracted |
+| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 0.3 (ff_cold) | 14, 11 | 78 (ss_cold) | ps | extracted |
+| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2418 (ss_cold) | 2460 | | ps | model |
 | Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.25 (ss_cold) | 0.30 | 0.38 (ff_hot) | mV | extracted |
 | Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.757, 0.767 | | mA | extracted |
 | Termination, differential | | 90.8 (ff_cold) | 107.2 | 124.4 (ss_hot) | ohm | schematic |
@@ -92,7 +92,7 @@ Min and max are over the five corners and both common modes, and typ is tt (both
 | Start-up, settling after the supply ramp | VDD and IREF from zero in 1 us | | 0 | 0 | ns | extracted |
 | Preamplifier gain with its CMFB | comparator load | 1.97 (ff_hot) | 2.48 | 2.98 (ss_cold) | | block |
 | Preamplifier bandwidth | as above | 776 (ss_cold) | 873 | 946 (ff_hot) | MHz | block |
-| Comparator's own hysteresis | alone, about VCMREF | 39.4 (ff_hot) | 73.5 | 81.6 (ss_cold) | mV | block |
+| Comparator's own hysteresis | alone, about VCMREF | 39.3 (ff_hot) | 73.4 | 81.4 (ss_cold) | mV | block |
 
 At the two resistor crossings that no corner holds, every bench that `make crossings` runs, run with `signoff sim` on the extracted core, gives 0 errors with lock, hysteresis 23.7 to 43.1 mV and a worst delay of 1.41 ns (ss at 1.62 V and 85 C with low resistors). In 30 mismatch samples there the slowest part takes 1.468 ns, which is the tightest figure of the design against the specification's 1.5 ns, and the hysteresis of 43.1 mV is the closest to its 45 mV limit. The README lists every bench there.
 
@@ -111,18 +111,18 @@ A line that idles at a logic level (plus or minus 100 mV held) is data, not an i
 | OUT and IDLE in power-down | as above | | low | | | extracted, every corner |
 | Wake, EN rising to the first of a run of right bits | 400 Mb/s clock on the pads | 142 (ff_hot) | 182, 187 | 209 (ss_cold) | ns | extracted |
 | Wake with open pads after a long standby | OUT high after EN rises, never below VDD/2 after it | 0.67 (ff_cold) | 0.93 | 1.40 (ss_cold) | ns | extracted |
-| Window edge where IDLE may assert, each polarity | slow triangle, read at the detector's gain stages | 39.7 (ff_cold) | 50.0, 49.5 | 60.8 (ss_hot) | mV | extracted |
-| Window edge in every mismatch sample | 30 samples at tt and ff_hot | 31.0 | | 59.8 | mV | extracted |
-| Window edge where IDLE releases | as above | 45.9 (ff_cold) | 56.3, 55.8 | 67.2 (ss_hot) | mV | extracted |
+| Window edge where IDLE may assert, each polarity | 5 us triangle, read at the detector's gain stages | 41.2 (ff_cold) | 51.3, 50.8 | 61.9 (ss_hot) | mV | extracted |
+| Window edge in every mismatch sample | 30 samples at tt, ss_hot, ff_cold and ff_hot | 28.3 (ff_cold) | | 72.3 (ss_hot) | mV | extracted |
+| Window edge where IDLE releases | as above | 41.9 (ff_cold) | 52.1, 51.6 | 62.8 (ss_hot) | mV | extracted |
 | Assert time | driver idling at the common mode, or pads open | 140 (ff_hot) | 202 | 238 (ss_cold) | ns | extracted |
-| Release time | pads passing -50 mV to IDLE falling | 2.4 (ff_cold) | 3.1 | 5.0 (ss_hot) | ns | extracted |
+| Release time | pads passing -50 mV to IDLE falling | 2.4 (ff_cold) | 3.1 | 5.0 (ss_cold) | ns | extracted |
 | VCT with open pads, 4 us after the driver is removed | | 1.07 (1.62 V corners) | 1.19 | 1.31 (ff_cold) | V | extracted |
 | OUT and IDLE with open pads, or pads shorted at 1.05 and 1.35 V | after the assert time | | high | | | extracted, every corner |
 | PRBS7 errors after 1 us of idle line | 254 bits at 400 Mb/s, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
 | Detector and VCT string current | line idle, tt | | 66 | | uA | schematic |
 | Load of the detector on each pad | AC at 100 MHz | 56 | 57 | 59 | fF | schematic |
 
-The extracted figures are from the whole run, on the extracted core with the termination, bias, CMFB, detector and buffer from their schematics. The two schematic figures are an operating point and an AC run of the detector alone. The modes cost 7 to 11 ps of delay at ss_hot and 8 ps at the slow hot resistor crossing, and 71 uA of supply current at 400 Mb/s (tt).
+The extracted figures are from the whole run, on the extracted core with the termination, bias, CMFB, detector and buffer from their schematics. The two schematic figures are an operating point and an AC run of the detector alone. The modes cost 7 to 11 ps of delay at ss_hot and 8 ps at the slow hot resistor crossing, and 71 uA of supply current at 400 Mb/s (tt). Outside CI, `signoff sim signoff/silvar.toml idle --corner ff_hot,ss_cold --samples 30` (extracted core, 1.2 V common mode) gives an assert time of 123 to 260 ns and a release time of 2.7 to 5.1 ns over the 60 samples, with OUT right for the held levels and the idle line in every one.
 
 ## Test procedure for a production tester
 
@@ -164,13 +164,13 @@ The model bench runs all its block decks through the corner's models and cells, 
 
 | Corner | A | f3dB (MHz) | Trip points (mV) | Law n, rise and fall | Model delay (ns) | Transistors (ns) | Error (%) | Eye at 1e-12 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.43, 2.50 | 910, 910 | +36.5, -37.0 | 0.57, 0.61 | 1.04 to 1.08 | 1.11 to 1.13 | 6.3 | 2460 |
-| ss_cold | 2.91, 3.02 | 823, 821 | +40.5, -41.2 | 0.55, 0.57 | 1.04 to 1.13 | 1.09 to 1.15 | 4.9 | 2418 |
-| ss_hot | 2.49, 2.57 | 732, 716 | +40.6, -40.4 | 0.54, 0.59 | 1.28 to 1.30 | 1.33 to 1.35 | 4.3 | 2480 |
-| ff_cold | 2.30, 2.37 | 1123, 1083 | +31.5, -32.2 | 0.60, 0.62 | 0.88 to 0.91 | 0.93 to 0.95 | 7.3 | 2458 |
+| tt | 2.43, 2.50 | 910, 910 | +36.5, -36.9 | 0.57, 0.61 | 1.04 to 1.08 | 1.11 to 1.13 | 6.3 | 2460 |
+| ss_cold | 2.91, 3.02 | 823, 821 | +40.3, -41.1 | 0.56, 0.57 | 1.04 to 1.13 | 1.09 to 1.15 | 4.8 | 2418 |
+| ss_hot | 2.49, 2.57 | 732, 716 | +40.5, -40.4 | 0.55, 0.59 | 1.28 to 1.30 | 1.33 to 1.35 | 4.4 | 2480 |
+| ff_cold | 2.30, 2.37 | 1123, 1083 | +31.5, -32.1 | 0.60, 0.62 | 0.88 to 0.92 | 0.93 to 0.95 | 7.2 | 2458 |
 | ff_hot | 1.94, 1.98 | 953, 913 | +19.6, -19.7 | 0.58, 0.58 | 1.11 to 1.14 | 1.16 to 1.19 | 4.3 | 2462 |
 
-The model's data-dependent delay is under 0.2 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 6.7 to 74 ps, against 0.4 to 78 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.30 to 3.37 ns, `make bathtub` on the extracted core with the modes in place).
+The model's data-dependent delay is under 0.2 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 7.3 to 73 ps, against 0.3 to 78 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.30 to 3.37 ns, `make bathtub` on the extracted core with the modes in place).
 
 ![Trip points](trip_points.png)
 
@@ -191,7 +191,7 @@ The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 37.7 um) are draw
 ## Not covered
 
 - The termination, bias, CMFB, detector and buffer are simulated from their schematics with estimated wire, and are not drawn.
-- The window's edges are sampled for mismatch at tt and ff_hot only. ss_hot has the widest nominal window (60.8 mV), so a part there could come closer to the 75 mV limit than the sampled 59.8 mV shows.
+- The window's edges have a sigma of 4 to 5 mV over 30 samples, about twice the plan's. The 30 samples at ss_hot and ff_cold stay within 28.3 to 72.3 mV, about 3 mV inside the limits, but a part three sigma out at either corner would fall outside 25 to 75 mV. Larger pair and load devices would lower the sigma, at the cost of more load on the pads.
 - The detector loads each pad with 56 to 59 fF, about twice the plan's 30 fF; the delay rows include it.
 - Power-up on an open line has no row. A scratch copy of `wake_open` with VDD and IREF ramped from zero in 1 us and EN tied to VDD, run once at each corner, kept the filter's capacitor below 15 mV, so IDLE stayed set, and OUT at VDD from the end of the ramp to 4 us.
 - The headroom bench reads each device's Vdsat from a copy of the device held at its terminal voltages, because extraction renumbers the devices. Under mismatch the copy draws its own threshold, so a sampled margin carries an error of about that threshold's sigma (2 to 3 mV for the PMOS cascodes and the comparator's pair).
@@ -200,4 +200,4 @@ The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 37.7 um) are draw
 - The checker bench has no case for an error right after a block boundary that follows a block of seven errors, and none for the block counters during hold. A random comparison of the checker against its earlier RTL delayed by two clocks (3 million clocks with holds, resets and slips, run outside the project) found no difference, but it is not a bench of the project.
 - In the prbs bench the transistor-level dfxtp_1 that OUT drives stands for the checker's first flip-flop, and the checker RTL behind it has its own input flop, so the co-simulation has one flop more than the chip. It only adds a clock of latency, which the bench allows for.
 
-The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture. The three curve plots were drawn on the receiver before the power-down and fail-safe modes and were not redrawn. The trip points and the 100 mV delays have since moved by under 0.1 mV and 11 ps. Below the window's edge (about 40 to 61 mV) OUT's delay after a settled state now includes the fail-safe, which holds OUT high, so the transistor points of the delay curve at 20 and 50 mV describe the comparator and no longer OUT.
+The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture. The three curve plots were drawn on the receiver before the power-down and fail-safe modes and were not redrawn. The trip points and the 100 mV delays have since moved by under 0.1 mV and 11 ps. Below the window's edge (about 41 to 62 mV) OUT's delay after a settled state now includes the fail-safe, which holds OUT high, so the transistor points of the delay curve at 20 and 50 mV describe the comparator and no longer OUT.
