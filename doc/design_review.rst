@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - The CI time had no budget for extracted runs.
      - medium
      - Hold CI to 30 minutes on 8 cores, record each configuration's wall time, and shorten a bench that overruns.
-     - ``.ci/run`` on a fresh clone of the final tree, with both cells drawn, the model and the checker's flow: 22 min 1 s of wall time on 8 cores. signoff/core.toml took 9 s, signoff/schematic.toml 24 s and signoff/silvar.toml 1285 s (spec check 664 s, faults check 620 s); ``make check`` prints each configuration's time. An earlier clean clone took 28 min 51 s with other jobs using two to three cores beside it, and ``make check`` on a copy took 21 min 36 s and 112 CPU minutes. Before the model and flow, a clean clone took 11 min 59 s (spec 532 s, faults 149 s), and before the core was drawn 6 min 14 s. The model bench runs its block decks one after another, about 2 minutes a corner, and the five faults take about as long as the spec check. ``testmode`` was shortened earlier from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length; at tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one. Under 30 minutes; the faults check is the first place to shorten. With the mismatch rows of RV-8 and RV-9 and the 800 Mb/s rows at every corner added, and the test-pin faults aimed at the shift rows, ``.ci/run`` on a fresh clone took 21 min 0 s (silvar.toml 1231 s: spec check 748 s, faults check 483 s). With the power-down and fail-safe rows and their two faults, and a largest time step set in every long transient bench, a fresh clone took 22 min 26 s (core.toml 7 s, schematic.toml 35 s, silvar.toml 1301 s: spec check 711 s, faults check 589 s). Closed.
+     - ``.ci/run`` on a fresh clone of the final tree, with both cells drawn, the model and the checker's flow: 22 min 1 s of wall time on 8 cores. signoff/core.toml took 9 s, signoff/schematic.toml 24 s and signoff/silvar.toml 1285 s (spec check 664 s, faults check 620 s); ``make check`` prints each configuration's time. An earlier clean clone took 28 min 51 s with other jobs using two to three cores beside it, and ``make check`` on a copy took 21 min 36 s and 112 CPU minutes. Before the model and flow, a clean clone took 11 min 59 s (spec 532 s, faults 149 s), and before the core was drawn 6 min 14 s. The model bench runs its block decks one after another, about 2 minutes a corner, and the five faults take about as long as the spec check. ``testmode`` was shortened earlier from 460 to 240 ns with a 50 ps step, because its 150 mismatch runs took about 2,800 s of summed run time at the old length; at tt, ss_cold and ff_hot the short bench forces the same states and moves the common mode within 0.01 mV of the long one. Under 30 minutes; the faults check is the first place to shorten. With the mismatch rows of RV-8 and RV-9 and the 800 Mb/s rows at every corner added, and the test-pin faults aimed at the shift rows, ``.ci/run`` on a fresh clone took 21 min 0 s (silvar.toml 1231 s: spec check 748 s, faults check 483 s). With the power-down and fail-safe rows and their two faults, and a largest time step set in every long transient bench, a fresh clone took 23 min 30 s (core.toml 7 s, schematic.toml 34 s, silvar.toml 1366 s: spec check 744 s, faults check 622 s). Closed.
    * - DR-16
      - Wire estimates between blocks sat inside the cells to be drawn.
      - medium

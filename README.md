@@ -139,7 +139,7 @@ make check   # builds the checker bench and the core from source and runs signof
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list holds only the parts of the second and third stages that are not built.
 
-`.ci/run` on a fresh clone of the final tree, with an empty HOME and nothing else running, took 22 min 26 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 7 s, `signoff/schematic.toml` 35 s and `signoff/silvar.toml` 1301 s, of which its spec check on the extracted core took 711 s and its faults check 589 s. Its values equal those that the tables above quote. The power-down and fail-safe modes added 16 rows and two faults; to pay for them, every long transient bench now sets a largest time step (`prbs` 50 ps, `prbs800` 25 ps, `delay` and `dcd` 10 ps, `startup`, `wake` and `testmode` 100 ps), and the `delay` deck starts from the operating point with its steps at 10 and 50 ns and stops at 55 ns. Before the modes the same run took 21 min 0 s (spec check 748 s, faults check 483 s). The 30-sample delay rows at ss_hot are the dearest part of the spec check (about 30 CPU minutes); the 30-sample rows of `idle_window` read the window before the assert filter, so that each sample is a short triangle. fault_comparator_ratio_model runs the model bench at five corners, and is the longest fault. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
+`.ci/run` on a fresh clone of the final tree, with an empty HOME and nothing else running, took 23 min 30 s of wall time on this machine's 8 cores, against the 30-minute aim of CI, and all three configurations ended in SIGNOFF PASS. The configurations run one after another: `signoff/core.toml` took 7 s, `signoff/schematic.toml` 34 s and `signoff/silvar.toml` 1366 s, of which its spec check on the extracted core took 744 s and its faults check 622 s. Its values equal those that the tables above quote. The power-down and fail-safe modes added 16 rows and two faults; to pay for them, every long transient bench now sets a largest time step (`prbs` 50 ps, `prbs800` 25 ps, `delay` and `dcd` 10 ps, `startup`, `wake` and `testmode` 100 ps), and the `delay` deck starts from the operating point with its steps at 10 and 50 ns and stops at 55 ns. Before the modes the same run took 21 min 0 s (spec check 748 s, faults check 483 s). The 30-sample delay rows at ss_hot are the dearest part of the spec check (about 30 CPU minutes); the 240 samples of the `idle_window` rows read the window before the assert filter, so that each is a 10 us triangle with a point every 10 ns, about 2 s of CPU. fault_comparator_ratio_model runs the model bench at five corners, and is the longest fault. The test-mode rows sample 30 parts at each of five corners, so `testmode` simulates 240 ns and steps at 50 ps at most.
 
 ## Design figures
 
