@@ -47,15 +47,25 @@ plots: tb gds
 test: python
 	$(PYTHON) -m pytest -q tests
 
-# everything from source, then every configuration signed off whole
+# everything from source, then every configuration signed off whole. The
+# configurations run side by side, each into its own log, which is printed
+# once all have ended.
 check: tb gds test
 	@command -v $(SIGNOFF) >/dev/null 2>&1 || { echo "check: signoff not found" >&2; exit 1; }
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/check; pids=""; \
+	for config in $(CONFIGS); do \
+		log=build/check/$$(basename $$config .toml).log; \
+		( start=$$(date +%s); $(SIGNOFF) run $$config > $$log 2>&1; status=$$?; \
+		  echo "== $$config took $$(( $$(date +%s) - start )) s, exit $$status" >> $$log; \
+		  exit $$status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		start=$$(date +%s); \
-		$(SIGNOFF) run $$config || exit 1; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+		cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$failed
 
 # every transistor bench at every corner, outside the whole run
 corners: tb gds

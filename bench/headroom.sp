@@ -60,11 +60,11 @@ xpa_m8s pa_m8s_d pa_m8s_g pa_m8s_s pa_m8s_b sky130_fd_pr__pfet_01v8 w=29 l=0.5 n
 * bias and CMFB devices whose saturation the design relies on; the diodes are
 * left out
 xt_bi_sbp xrx.vbp iref 0 0 bi_sbp_d bi_sbp_g bi_sbp_s bi_sbp_b terminals
-xbi_sbp bi_sbp_d bi_sbp_g bi_sbp_s bi_sbp_b sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbi_sbp bi_sbp_d bi_sbp_g bi_sbp_s bi_sbp_b sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xt_bi_m7r xrx.xbias.ar xrx.vbp vdd vdd bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b terminals
-xbi_m7r bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbi_m7r bi_m7r_d bi_m7r_g bi_m7r_s bi_m7r_b sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xt_bi_m5r xrx.vbp xrx.vcasp xrx.xbias.ar vdd bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b terminals
-xbi_m5r bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbi_m5r bi_m5r_d bi_m5r_g bi_m5r_s bi_m5r_b sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xt_bi_scp xrx.vcasp iref 0 0 bi_scp_d bi_scp_g bi_scp_s bi_scp_b terminals
 xbi_scp bi_scp_d bi_scp_g bi_scp_s bi_scp_b sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xt_bi_sbr xrx.xbias.vbr iref 0 0 bi_sbr_d bi_sbr_g bi_sbr_s bi_sbr_b terminals
@@ -88,13 +88,13 @@ xcm_sy cm_sy_d cm_sy_g cm_sy_s cm_sy_b sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61
 
 * comparator pair and split tail
 xt_cmp_m5a xrx.xcmp.sa iref 0 0 cmp_m5a_d cmp_m5a_g cmp_m5a_s cmp_m5a_b terminals
-xcmp_m5a cmp_m5a_d cmp_m5a_g cmp_m5a_s cmp_m5a_b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=3.05 as=3.19 pd=25.45 ps=26.9
+xcmp_m5a cmp_m5a_d cmp_m5a_g cmp_m5a_s cmp_m5a_b sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.38 pd=50.9 ps=53.8
 xt_cmp_m5b xrx.xcmp.sb iref 0 0 cmp_m5b_d cmp_m5b_g cmp_m5b_s cmp_m5b_b terminals
-xcmp_m5b cmp_m5b_d cmp_m5b_g cmp_m5b_s cmp_m5b_b sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=3.05 as=3.19 pd=25.45 ps=26.9
+xcmp_m5b cmp_m5b_d cmp_m5b_g cmp_m5b_s cmp_m5b_b sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.38 pd=50.9 ps=53.8
 xt_cmp_m1 xrx.xcmp.dn xrx.outp xrx.xcmp.sa 0 cmp_m1_d cmp_m1_g cmp_m1_s cmp_m1_b terminals
-xcmp_m1 cmp_m1_d cmp_m1_g cmp_m1_s cmp_m1_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xcmp_m1 cmp_m1_d cmp_m1_g cmp_m1_s cmp_m1_b sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xt_cmp_m2 xrx.xcmp.dp xrx.outn xrx.xcmp.sb 0 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b terminals
-xcmp_m2 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xcmp_m2 cmp_m2_d cmp_m2_g cmp_m2_s cmp_m2_b sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 .control
 set num_threads=1

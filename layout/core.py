@@ -287,27 +287,32 @@ def draw_comp(layout):
     ring_mid = ring_x + 0.17     # centre of the ring's met1
     trunk = {"VBN": -6.0, "SA": -4.54, "INP": -3.3, "DN": -0.69, "DP": 0.69,
              "INN": 3.3, "SB": 4.54, "MIR": 4.9, "OUT": 6.3}
+    segments, tail_rows, pair_w = 6, 4, 10.0
+    res_top = 0.9 + 2.0 * (segments - 1)
+    tail_y = res_top + 2.1
 
-    # source degeneration: three res_high_po 1.41 x 7 um in parallel, SA at
+    # source degeneration: six res_high_po 1.41 x 7 um in parallel, SA at
     # the left heads and SB at the right, so the pair of sources stays symmetric
-    for y in (0.9, 2.9, 4.9):
+    for y in [0.9 + 2.0 * k for k in range(segments)]:
         (left, _), (right, _) = res_high_po(c, -3.5, y, 7.0)
         for net, x in (("SA", left), ("SB", right)):
             assert abs(x - trunk[net]) < 1e-6
             c.stack12(x, y)
             c.stack23(x, y)
-    # one marker and implant over the three, since 0.84 um apart is too far
-    c.box(RPM, -5.78, 0.9 - 0.905, 5.78, 4.9 + 0.905)
-    c.box(PSDM, -5.69, 0.9 - 0.815, 5.69, 4.9 + 0.815)
-    c.box(NPC, -5.675, 0.9 - 0.8, 5.675, 4.9 + 0.8)
+    # one marker and implant over the six, since 0.84 um apart is too far
+    c.box(RPM, -5.78, 0.9 - 0.905, 5.78, res_top + 0.905)
+    c.box(PSDM, -5.69, 0.9 - 0.815, 5.69, res_top + 0.815)
+    c.box(NPC, -5.675, 0.9 - 0.8, 5.675, res_top + 0.8)
 
-    # split tail: xm5a (SA) and xm5b (SB), 100 uA each from 10 fingers of the
+    # split tail: xm5a (SA) and xm5b (SB), 200 uA each from 20 fingers of the
     # IREF unit's 2 um, in pairs about one shared VSS strip, ABABA over BABAB
-    for y, first in ((7.0, "SA"), (10.0, "SB")):
+    # in four rows
+    for k in range(tail_rows):
+        y, first = tail_y + 3.0 * k, ("SA", "SB")[k % 2]
         second = "SB" if first == "SA" else "SA"
         strips = []
-        for k in range(5):
-            strips += ["VSS", first if k % 2 == 0 else second]
+        for j in range(5):
+            strips += ["VSS", first if j % 2 == 0 else second]
         strips.append("VSS")
         row = Row(c, -6.595, y, 2.0, 1.0, [("VBN", "top")] * 10, strips, "n")
         row.bus("SA", y + 0.35 if first == "SA" else y + 1.0, [trunk["SA"]])
@@ -322,19 +327,19 @@ def draw_comp(layout):
             c.stack23(trunk[net], by)
 
     # input pair xm1 (INP) and xm2 (INN), low Vt for the tails' headroom, two
-    # 5 um fingers each, one finger an island so that every finger sees the
+    # 10 um fingers each, one finger an island so that every finger sees the
     # same diffusion: A B B A
-    y = 13.4
+    y = tail_y + 3.0 * tail_rows + 0.4
     pair = []
     for x0, strips, gate in ((-2.91, ["SA", "DN"], ("INP", "top")),
                              (-1.33, ["DP", "SB"], ("INN", "bottom")),
                              (0.25, ["SB", "DP"], ("INN", "bottom")),
                              (1.83, ["DN", "SA"], ("INP", "top"))):
-        pair.append(Row(c, x0, y, 5.0, 0.5, [gate], strips, "nlvt", li_only=("DN", "DP")))
+        pair.append(Row(c, x0, y, pair_w, 0.5, [gate], strips, "nlvt", li_only=("DN", "DP")))
     # implants joined across the islands, closer than their spacing rule
-    c.box(NSDM, -2.91 - IMPLANT, y - IMPLANT, 2.91 + IMPLANT, y + 5.0 + IMPLANT)
-    c.box(LVTN, -2.91 + STRIP - LVT_ENCLOSURE, y - LVT_ENCLOSURE, 2.91 - STRIP + LVT_ENCLOSURE, y + 5.0 + LVT_ENCLOSURE)
-    for net, by in (("SA", y + 0.4), ("SB", y + 1.1), ("DN", y + 2.5), ("DP", y + 3.2)):
+    c.box(NSDM, -2.91 - IMPLANT, y - IMPLANT, 2.91 + IMPLANT, y + pair_w + IMPLANT)
+    c.box(LVTN, -2.91 + STRIP - LVT_ENCLOSURE, y - LVT_ENCLOSURE, 2.91 - STRIP + LVT_ENCLOSURE, y + pair_w + LVT_ENCLOSURE)
+    for net, by in (("SA", y + 0.4), ("SB", y + 1.1), ("DN", y + pair_w - 1.5), ("DP", y + pair_w - 0.8)):
         xs = [r.strip_x(i) for r in pair for i, n in enumerate(r.strips) if n == net]
         for r in pair:
             if net in r.strips:
@@ -362,7 +367,8 @@ def draw_comp(layout):
         cy = row.gate_bus("top", [trunk["MIR"]])
         c.stack23(trunk["MIR"], cy)
 
-    nmos_top = 21.4
+    pair_y = y
+    nmos_top = pair_y + pair_w + 3.0
     tap_ring(c, -ring_x, -0.6, ring_x, nmos_top, "p")
 
     # PMOS loads: the cross-coupled pair xm6 (gate DP) and xm7 (gate DN) below
@@ -373,7 +379,7 @@ def draw_comp(layout):
     # straight through both on li1 and VDD on met1.
     x0, length = -2.215, 0.40
     strips = ["VDD", "VDD", "DN", "VDD", "DP", "VDD", "VDD"]
-    y_cross, w_cross, w_diode = 24.0, 5.5, 3.15
+    y_cross, w_cross, w_diode = nmos_top + 2.6, 10.0, 5.67
     top_cross = y_cross + w_cross
     y_diode = top_cross + 0.9
     top_diode = y_diode + w_diode
@@ -451,8 +457,9 @@ def draw_comp(layout):
         row.bus("VDD", by, [-ring_mid, ring_mid])
         c.via1(-ring_mid, by)
         c.via1(ring_mid, by)
-        c.via1(out_n.strip_x(0), by)
-        c.via1(out_p.strip_x(1), by)
+        if by < y_cross + 10.0:
+            c.via1(out_n.strip_x(0), by)
+            c.via1(out_p.strip_x(1), by)
 
     # DN and DP land alike below the rows, where the trunks from the pair
     # arrive; the output stage's DP gate joins DP there
@@ -474,15 +481,16 @@ def draw_comp(layout):
     c.via1(dn_x, dn_gate)
     out_n.gate_bus("top", [dn_x])
 
-    pmos_bottom, pmos_top = 23.0, 35.1
+    pmos_bottom, pmos_top = y_cross - 1.0, max(y_cross + 11.1, top_diode + 1.55)
     tap_ring(c, -ring_x, pmos_bottom, ring_x, pmos_top, "n")
 
     # trunks between the rows, and the ports at the edges
     bottom, top = -1.4, pmos_top + 0.8
-    spans = {"VBN": (bottom, 12.275), "SA": (0.9, 13.8), "SB": (0.9, 14.5),
-             "INP": (bottom, 18.675), "INN": (bottom, 13.125),
-             "DN": (15.9, land), "DP": (16.6, land),
-             "MIR": (17.3, y_cross + 5.0), "OUT": (18.0, top)}
+    spans = {"VBN": (bottom, tail_y + 3.0 * (tail_rows - 1) + 2.275),
+             "SA": (0.9, pair_y + 0.4), "SB": (0.9, pair_y + 1.1),
+             "INP": (bottom, pair_y + pair_w + 0.275), "INN": (bottom, pair_y - 0.275),
+             "DN": (pair_y + pair_w - 1.5, land), "DP": (pair_y + pair_w - 0.8, land),
+             "MIR": (pair_y + 3.9, y_cross + 5.0), "OUT": (pair_y + 4.6, top)}
     for net, (y0, y1) in spans.items():
         c.trunk(trunk[net], y0, y1)
     for net in ("VBN", "INP", "INN"):

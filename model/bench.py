@@ -82,12 +82,17 @@ def step_source(settled, rise_levels, fall_levels):
     return text, time + STEP_HOLD
 
 
+def comparator_trips(vdd):
+    """The comparator's own trip points, from a slow triangle about VCMREF."""
+    trip = simulate("comp_trip", {}, ["time", "vin", "vout"], 2.9e-6)
+    return waveform.trip_points(trip["time"], trip["vin"], trip["vout"], vdd / 2)
+
+
 def comparator(vdd, settled):
     """Trip points, then the delay law of each edge from steps that start where the preamplifier settles."""
     half = vdd / 2
     work = Path(os.environ["SIGNOFF_DIR"])
-    trip = simulate("comp_trip", {}, ["time", "vin", "vout"], 2.9e-6)
-    rise_trip, fall_trip = waveform.trip_points(trip["time"], trip["vin"], trip["vout"], half)
+    rise_trip, fall_trip = comparator_trips(vdd)
 
     rise_levels = [rise_trip + v for v in OVERDRIVES]
     fall_levels = [fall_trip - v for v in OVERDRIVES]

@@ -6,10 +6,12 @@
 xmref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS load reference: wide-swing cascode diode, so the load mirrors at its own
-* Vds; m5r sits at the PMOS cascodes' density
-xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Vds; m5r sits at the PMOS cascodes' density. Four units, 40 uA: the test
+* slices mirror this branch, and with one unit its mismatch gave 3.4 of the
+* 3.8 mV sigma of each test pin's shift.
+xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
 * VCASP: the loads' Vds is set by 40 uA in rcp (0.19 V at tt). Four units and
 * a wide resistor, because the branch's mismatch moves VCASP, and with it the
@@ -68,9 +70,8 @@ xoffcn VCASN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * The comparator's supply, cut in power-down. Its low-Vt output stage,
 * gates at VDD, leaked 3 uA at ff_hot into the mirror diode. Wide, so that
-* the comparator's 0.18 to 0.42 mA (the most with its inputs balanced) drops
-* 3 to 8 mV over the corners. PMOS switches that stand off
-* the whole supply are 0.2 um long: at 0.15 um the kit's PMOS leaks about
-* 20 nA/um at ff_hot, at 0.2 um under 0.01.
+* the comparator's current drops only millivolts across it. PMOS switches
+* that stand off the whole supply are 0.2 um long: at 0.15 um the kit's PMOS
+* leaks about 20 nA/um at ff_hot, at 0.2 um under 0.01.
 xhdr VDDC ENB VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=24 ad=34.8 as=36.25 pd=267.6 ps=278.75
 .ends silvar_bias

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import waveform                                    # noqa: E402
 from model.bench import summary                               # noqa: E402
+from model.thresholds import thresholds                       # noqa: E402
 from model.receiver import (Comparator, Law, Preamp, Receiver, eye_width,   # noqa: E402
                             fit_law, prbs7)
 
@@ -204,3 +205,19 @@ def test_summary_takes_each_worst(order):
     assert figures["tphl_ns"] == pytest.approx(1.1)
     assert figures["dcd_ps"] == pytest.approx(200.0)
     assert figures["ddj_ps"] == pytest.approx(3.0)
+
+
+# the short thresholds bench: the comparator's trips over each common mode's gain
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_thresholds_take_each_worst(order):
+    figures = thresholds(0.040, -0.020, [2.0, 3.0][::order])
+    assert figures["hysteresis_min_mv"] == pytest.approx(20.0)
+    assert figures["hysteresis_max_mv"] == pytest.approx(30.0)
+    assert figures["offset_mv"] == pytest.approx(5.0)
+    assert figures["comparator_hysteresis_mv"] == pytest.approx(60.0)
+
+
+def test_thresholds_keep_the_offset_sign():
+    figures = thresholds(0.020, -0.040, [2.0, 4.0])
+    assert figures["offset_mv"] == pytest.approx(-5.0)
