@@ -12,12 +12,12 @@ iref vdd vbn dc 10u
 vct vct 0 dc 1.2
 xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 
-* the preamplifier's outputs seen through the CMFB divider's 1.66 kohm
+* the preamplifier's outputs seen through the CMFB divider's 1.56 kohm
 vramp ramp 0 pwl(0 -1 100n -1 {100n+tramp} 1 {100n+2*tramp} -1)
 esp sp vcmref ramp 0 {vpeak/2}
 esn sn vcmref ramp 0 {-vpeak/2}
-rsp sp inp 1.66k
-rsn sn inn 1.66k
+rsp sp inp 1.56k
+rsn sn inn 1.56k
 cwp inp 0 10f
 cwn inn 0 10f
 cwo dec 0 10f

@@ -379,7 +379,7 @@ def draw_comp(layout):
     # straight through both on li1 and VDD on met1.
     x0, length = -2.215, 0.40
     strips = ["VDD", "VDD", "DN", "VDD", "DP", "VDD", "VDD"]
-    y_cross, w_cross, w_diode = nmos_top + 2.6, 10.0, 5.67
+    y_cross, w_cross, w_diode = nmos_top + 2.6, 9.81, 5.67
     top_cross = y_cross + w_cross
     y_diode = top_cross + 0.9
     top_diode = y_diode + w_diode

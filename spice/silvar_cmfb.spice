@@ -2,9 +2,11 @@
 
 .subckt silvar_cmfb OUTP OUTN VCMREF VCMFB VBN VBP EN VDD VSS
 
-* divider, 1.66 kohm a side: it also sets the preamplifier's gain (gm1 times 1.66 kohm)
-xrdp OUTP SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=6
-xrdn OUTN SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* divider, 1.56 kohm a side: it also sets the preamplifier's gain (gm1 times
+* 1.56 kohm). At 1.66 kohm the swing at 100 mV in left the stack's signal
+* margin under four of its sigmas at ss_hot.
+xrdp OUTP SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=5.55
+xrdn OUTN SENSE VSS sky130_fd_pr__res_high_po w=1.41 l=5.55
 
 * error pair, 40 uA tail; wide low-Vt devices keep the tail in saturation with
 * VCMREF near 1 V at ss_cold. xma drains into a copy of xmb's load, so both

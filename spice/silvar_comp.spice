@@ -34,10 +34,10 @@ xm2 DP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=4
 xm3 DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.34 l=0.40 nf=2 ad=1.64 as=1.64 pd=11.92 ps=11.92
 xm4 DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.34 l=0.40 nf=2 ad=1.64 as=1.64 pd=11.92 ps=11.92
 
-* cross-coupled loads at 1.76 times the diodes, 0.40 um long. At 0.35 um the
+* cross-coupled loads at 1.73 times the diodes, 0.40 um long. At 0.35 um the
 * off device leaked at ff and 85 C and the hysteresis there fell.
-xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.40 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.40 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6 DN DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=19.62 l=0.40 nf=2 ad=2.84 as=2.84 pd=20.2 ps=20.2
+xm7 DP DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=19.62 l=0.40 nf=2 ad=2.84 as=2.84 pd=20.2 ps=20.2
 
 * output stage; the stage draws current only while OUT is low, so the supply
 * current depends on the data

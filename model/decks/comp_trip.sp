@@ -1,6 +1,6 @@
 silvar model comp_trip: the comparator alone, slow triangle about VCMREF
 
-* -vpeak up to +vpeak and back, 1.4 us each way, through the divider's 1.66 kohm
+* -vpeak up to +vpeak and back, 1.4 us each way, through the divider's 1.56 kohm
 .param vpeak=0.15
 .param tramp=1.4u
 
@@ -12,8 +12,8 @@ xbias vbn vct vbp vcasn vcasp vcmref vddcmp vdd vdd 0 silvar_bias
 vramp ramp 0 pwl(0 -1 100n -1 {100n+tramp} 1 {100n+2*tramp} -1)
 esp sp vcmref ramp 0 {vpeak/2}
 esn sn vcmref ramp 0 {-vpeak/2}
-rsp sp inp 1.66k
-rsn sn inn 1.66k
+rsp sp inp 1.56k
+rsn sn inn 1.56k
 cwp inp 0 10f
 cwn inn 0 10f
 cwo dec 0 10f

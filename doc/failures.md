@@ -145,3 +145,41 @@ The comparator and model decks that build the receiver from its blocks (`comp`, 
 ## The window read low and sat close to its upper limit
 
 The first `idle_window` bench ran its triangle in 500 ns. The gain stages lag the input by a few nanoseconds, so each edge read 2.3 mV below its value with a ten times slower triangle, at every corner. Read at 5 us, where an edge comes inside 0.7 to 1.0 mV before it goes out again, 30 samples at ss_hot, which the rows had not sampled, reached 73.6 mV against the 75 mV limit, and 30 samples at ff_cold 29.1 mV against 25 mV (`signoff sim signoff/silvar.toml idle_window` with samples). The triangle now takes 5 us with a point every 0.5 mV, the mismatch rows sample ss_hot and ff_cold beside tt and ff_hot, and the source resistors went from 11 to 10.75 um, which puts the extremes at 28.3 and 72.3 mV. The margins are still about 3 mV each way in 30 samples. The window's sigma is 4 to 5 mV, so a wider margin needs a smaller sigma (larger pair and loads), not a shift.
+
+## The comparator's latch nodes limit the delay
+
+With the modes in place the delay at ss_hot was 1.349 ns (whole run, extracted core), and a scratch copy of the delay deck that also read the preamplifier's outputs, DN, DP and DEC (`signoff sim` at ss_hot, 1.05 V, extracted core) split it as follows: 236 ps from the pads' crossing to the preamplifier's outputs crossing, 977 ps from there to DEC at half supply, and 135 to 153 ps in the buffer. Of the comparator's share, about 700 ps passed before DN and DP crossed and 230 to 280 ps after. DN and DP swing from 0.63 to 1.57 V, and each slewed at about 0.85 V/ns, so the latch is slew-bound and the overdrive hardly matters.
+
+More tail current helps only as far as the diode loads can carry it. Once latched, the winning side's diode carries the whole tail, so its Vsg sets how low DN falls, and the winning pair device needs that drain room. Each sizing below was run with `signoff sim` at ss_hot and 1.35 V, with the trip, delay and headroom benches:
+
+1. Tail 400 uA in twice the fingers, pair twice as wide, degeneration in six segments rather than three, loads as they were (drawn, extracted core): 1.224 and 1.217 ns, but the winning pair device 117 mV into triode at plus and minus 100 mV.
+2. The same with the loads 1.25, 1.4, 1.6 and 1.8 times as wide (schematic): the pair's margin went from -69 to -35, +6 and +23 mV, and the delay from 1.071 to 1.086, 1.107 and 1.126 ns, against 1.160 ns for the 200 uA comparator. The loads at 1.8 times were drawn: 1.313 and 1.299 ns (extracted core), 36 ps faster, with the comparator's tail again the limit of its margin.
+3. Loads at 0.35 um, the kit's shortest low-Vt PMOS, at the same current density (schematic): 1.065 ns, but the off device leaks at ff_hot and the hysteresis there fell to 14.4 mV. Raising the ratio to 2.0 brought ff_hot back to 22.5 mV and took the slow hot crossing to 51.9 mV. Dropped.
+4. The output stage at 0.7, 0.8 and 1.5 times its size, and each buffer stage at 0.7 and 1.5 times (schematic): within 15 ps either way, the smaller output stage faster to rise and slower to fall.
+
+The comparator now runs at 400 uA with the loads of the second sizing at a ratio of 1.73 and the pair at twice its width. The supply current at tt rose by about 0.2 mA.
+
+## What spreads the delay over samples
+
+At the slow hot crossing the delay of 30 samples spread by about 190 ps. With the mismatch of one block switched off at a time (the kit's mult parameter on each device, scratch copies of the schematic, `signoff sim signoff/hand/crossings.toml delay --schematic --samples 30`, the 400 uA comparator before its final ratio), the sigma of the rising and falling delay over both common modes was:
+
+| Mismatch | Rising | Falling | Offset sigma at tt |
+|---|---|---|---|
+| every device | 26 ps | 23 ps | 2.21 mV |
+| comparator off | 15 ps | 16 ps | 1.53 mV |
+| preamplifier off | 24 ps | 18 ps | 1.51 mV |
+| bias off | 21 ps | 22 ps | 2.19 mV |
+
+Removing the preamplifier's mismatch takes as much from the offset as removing the comparator's, but only the comparator's own mismatch narrows the delay. The spread is therefore the comparator's own latch and output stage, not the offset moving the trip point.
+
+## Test shifts spread by the load reference
+
+Each test pin's shift had a sigma of 3.4 to 3.8 mV in 30 samples at tt, so at ss_cold (52.2 mV) and ss_hot (67.0 mV) it stood only about three sigmas inside 40 and 80 mV. `signoff sim signoff/silvar.toml testshift --schematic --samples 30` at tt in scratch copies gave 1.0 to 1.2 mV with the bias block's mismatch switched off, and 0.9 to 1.4 mV with only the VBP reference's three devices (xsbp, xm7r, xm5r) switched off. The slices mirror VBP, so a single-unit reference set each part's test current. The reference is now four units at 40 uA, which costs 30 uA.
+
+## Stack margin under four of its sigmas
+
+The stack's signal margin at plus and minus 100 mV stood 22.2 mV above zero at ss_hot and 1.35 V with a sigma of 6.4 to 6.7 mV, and 38.7 mV at 1.05 V with a sigma of 10.0 to 10.3 mV: 3.3 and 3.8 sigmas. Switching off the mismatch of one group at a time (scratch copies of the schematic, `headroom` with 30 samples at ss_hot) showed the bias block as the source: the sigma fell from 9.6 and 7.2 mV to 4.1 and 3.9 mV without it, and to 6.2 and 6.5 mV without the IREF diode alone, 7.7 and 7.1 mV without the VCASP branch and 9.6 and 6.1 mV without the VCASN replica. The preamplifier's and the CMFB's own mismatch moved it by under 0.5 mV. Three sizings were tried:
+
+1. The VBP reference in four units (above): the sigma stayed at 10.3 and 6.7 mV (extracted core).
+2. The IREF diode at four and five times its area (w=4 and 5 um, l=2 um), which halved the sigma at 1.05 V: the 2 um long diode has a higher threshold than the 1 um mirrors, so every current fell by 20 and 38 %. Dropped, since every mirror would need new ratios.
+3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 mV at both common modes at ss_hot (schematic). Kept.
