@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, the review of the first complete receiver added RV-1 to RV-5, a review of the signed-off receiver's operating points at every corner and of its margins under mismatch added RV-6 to RV-10, the review of the plan for power-down and fail-safe added DR-17 to DR-21, and building the two modes added RV-11 to RV-13. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
+The plan was reviewed before any circuit was designed. A second reading of the plan and the specification added R2-1 to R2-3, the review of the plan for the corners, the drawn core and the model added DR-12 to DR-16, the review of the first complete receiver added RV-1 to RV-5, a review of the signed-off receiver's operating points at every corner and of its margins under mismatch added RV-6 to RV-10, the review of the plan for power-down and fail-safe added DR-17 to DR-21, building the two modes added RV-11 to RV-13, and the review of the plan for drawing the whole macro added DR-22 to DR-26. Each finding below has the run that covers it. Unless a line says otherwise, the figures are from one whole ``signoff run signoff/silvar.toml`` on the schematic, before the core was drawn; a line that quotes the extracted core says so, and a finding whose run belongs to a later part is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,29 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - medium
      - Aim: 1.20 ns at ss_hot, 1.30 ns at the slow hot crossing and 1.40 ns for the worst of 30 samples. Comparator loads 0.47 to 0.40 um (ratio 1.75), and the buffer's first inverter 1.5 and 3 um to 2.5 and 5 um. Tried and dropped: a 20 % larger comparator tail (20 ps on the schematic, the comparator's margin 13 mV lower and its hysteresis 10 % higher), loads 0.35 um at a ratio of 1.81 (the hysteresis spread over the corners widened, 17 mV at ff_hot), and the comparator's output stage at 0.6 and 0.8 of its size (no gain: the latch got faster and the output stage slower).
      - Whole run: 1.342 ns at ss_hot, from 1.393 ns; the worst of 30 samples there 1.412 ns. ``make crossings``: 1.402 ns at the slow hot crossing, from 1.47 ns, and 1.499 ns for the slowest of its 30 samples. The aim is missed, and the wider PMOS cascodes of RV-8 took back about 20 ps of what the loads gave. The spread over samples at the crossing (190 ps) is wider than at ss_hot (150 ps) and was not traced to its devices; the offset sigma, which the comparator's loads now dominate (2.40 mV on the schematic at tt, 1.39 mV with the comparator's mismatch switched off), rose with the shorter loads. ``prbs800`` passes at every corner and both common modes as own rows. Open as an aim; every delay row is met. With the modes in place (DR-18): 1.349 ns at ss_hot, 1.392 to 1.400 ns for the worst of 30 samples there, 1.410 ns at the slow hot crossing and 1.468 ns for the slowest of its 30 samples. Those samples are new draws, because the modes' devices change every draw.
+   * - DR-22
+     - At ss_hot the termination is 124.4 ohm against 125 ohm, and the heads, contacts and straps of a drawn termination add about 0.7 ohm that a capacitance-only extraction hides.
+     - high
+     - For the drawing of the termination: segments about 1 % lower, the cell extracted with resistance, the pad straps counted from the drawing.
+     - Open: the termination is not drawn yet. ``term`` (whole run, schematic block): 90.8 (ff_cold) to 124.4 ohm (ss_hot).
+   * - DR-23
+     - A new extraction redraws every mismatch sample, and a met row whose worst sample sits a few millivolts inside its limit can fail on a redraw alone.
+     - high
+     - Each sampled row's nominal four of its own sigmas inside its limits at its worst corner. The test shifts' sigma fell from 3.4 to 3.8 mV to 2.0 mV with the VBP reference in four units, and the stack's signal margin rose by about 6.5 mV with a 5 % lower preamplifier gain (CMFB divider 1.56 kohm, comparator ratio 1.73), failure notes.
+     - Whole run, extracted core, nominal at the worst corner over that corner's sigma: signal margin 4.5 (ss_hot, 1.05 V) and 4.7 sigmas (ss_hot, 1.35 V), from 3.8 and 3.5; comparator margin 6.8; hysteresis 7.9 (ss_hot) and 8.1 (ff_hot); test shifts 9.6; delay 8.4. Second draw (``signoff sim --seed 2``, outside CI): the worst samples moved by 0.5 mV (hysteresis, 18.8 mV), 7.0 mV (signal margin, 6.3 mV), 4.1 mV (comparator margin, 19.9 mV) and 17 ps (delay, 1.366 ns), all inside their limits; the window's positive edge reached 76.2 mV at ss_hot, over 75 mV, where the first draw read 67.9 mV. The window's edges stand 3.1 to 4.0 sigmas inside at ss_hot and are left to the detector's repair. Met except the window.
+   * - DR-24
+     - The delay margin sat at the slow hot crossing, 1.468 to 1.499 ns for the worst of 30 samples, with no room for drawing the other cells.
+     - high
+     - Up to 1.1 mA at tt for speed. The comparator's tail went from 200 to 400 uA, its pair from 10 to 20 um and its loads 1.8 times wider, since the latched diode carries the whole tail (failure notes). Aims: 1.25 ns nominal at ss_hot, 1.35 ns for the worst of 30 samples there, 1.40 ns for the worst of 30 at the slow hot crossing.
+     - Whole run, extracted core: 1.309 and 1.293 ns at ss_hot, from 1.349 and 1.337 ns; the worst of 30 samples there 1.349 ns, from 1.400 ns. ``make crossings``: 1.347 ns at the slow hot crossing, from 1.410 ns, and 1.389 ns for the slowest of its 30 samples, from 1.468 ns (1.419 ns in a second draw); its hysteresis 44.1 mV, from 43.1 mV. Supply current 0.986 and 0.997 mA at tt, from 0.757 and 0.767 mA. The nominal aim is missed after the four sizings in the failure notes; the slowest sizing that kept the comparator's pair in saturation is the one built. Open as an aim for the nominal delay; every delay row is met.
+   * - DR-25
+     - The model bench would not simulate a drawn top cell: its receiver deck includes spice/silvar_rx.spice itself.
+     - medium
+     - For the top cell: the model's decks take silvar_rx from signoff's netlist and fail on a schematic cell.
+     - Open: the top cell is not drawn. The model's thresholds now come from their own short bench, ``thresholds``, which includes no receiver.
+   * - DR-26
+     - CI had no room for the third stage: 1410 of 1800 s, 1366 s of it in silvar.toml, and the model's fault alone 800 s.
+     - high
+     - The model's thresholds in a short command bench, ``thresholds`` (about 4 s a corner against 180 s for the model bench), with the model's faults aimed at it; the trip bench's ramp slow only within half its peak; the window bench at a point every 1 mV; the three configurations run side by side. A DC sweep of the window was tried and dropped (failure notes).
+     - ``make check`` in the work tree: 17 min 1 s, silvar.toml 1018 s with its faults check in 60 s, core.toml 16 s and schematic.toml 62 s beside it.
+

@@ -24,7 +24,9 @@ from model.receiver import receiver_from                    # noqa: E402
 
 BUILD = ROOT / "build" / "plots"
 CONFIG = "signoff/silvar.toml"
-AMPLITUDES = (0.02, 0.03, 0.05, 0.1, 0.2, 0.4)
+# Below the window's upper edge (75 mV at most) the fail-safe holds OUT high
+# after a settled state, so the transistor points start above it
+AMPLITUDES = (0.075, 0.1, 0.15, 0.2, 0.3, 0.4)
 
 
 def signoff_sim(bench, corners, settings, out):

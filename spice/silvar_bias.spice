@@ -70,7 +70,8 @@ xoffcn VCASN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * The comparator's supply, cut in power-down. Its low-Vt output stage,
 * gates at VDD, leaked 3 uA at ff_hot into the mirror diode. Wide, so that
-* the comparator's current drops only millivolts across it. PMOS switches
+* the comparator's current drops 5.5 to 12.4 mV across it over the corners,
+* the most with its inputs balanced. PMOS switches
 * that stand off the whole supply are 0.2 um long: at 0.15 um the kit's PMOS
 * leaks about 20 nA/um at ff_hot, at 0.2 um under 0.01.
 xhdr VDDC ENB VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=24 ad=34.8 as=36.25 pd=267.6 ps=278.75

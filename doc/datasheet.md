@@ -1,6 +1,6 @@
 # Silvar LVDS receiver
 
-Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.5 times, and a continuous-time comparator with 31 to 32 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). A two-stage buffer, OUT = EN and (DEC or IDLE), drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path. EN powers the macro down to nanoamps, and a fail-safe detector on the pads holds OUT high, and raises IDLE, while the line carries no signal.
+Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the master clock and the configuration link from the camera host, and receives 400 Mb/s from a 100 mV differential input with no trim over 1.62 to 1.98 V, -20 to 85 C and 1.05 to 1.35 V of input common mode. The line is terminated on chip by 107 ohm with a centre tap (schematic, tt). A telescopic cascode preamplifier with common-mode feedback amplifies the input 2.3 times, and a continuous-time comparator with 32 to 33 mV of input-referred hysteresis decides the bit (extracted, tt, from the table below). A two-stage buffer, OUT = EN and (DEC or IDLE), drives OUT into the chip's logic, where a PRBS7 checker counts errors for built-in test. Two test pins force the output through the preamplifier, so a production tester with a DC source and a slow clock can prove the gain path. EN powers the macro down to nanoamps, and a fail-safe detector on the pads holds OUT high, and raises IDLE, while the line carries no signal.
 
 ```
  PAD_P --+---------------+      +----------------+
@@ -11,7 +11,7 @@ Silvar is an LVDS receiver hard macro for a SKY130 image sensor. It carries the 
          +------+------------------> silvar_idle (window on the pads, VCT string, filter) -+--> IDLE
                 +--> silvar_bias <-- IREF 10 uA, EN (every bias line to its off rail, comparator supply switched)
 ```
-Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1314.6 and 582.1 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB, fail-safe detector and buffer from their schematics and estimated wire between the blocks.
+Every circuit uses the kit's 1.8 V devices on one supply. The preamplifier and the comparator are drawn (1314.6 and 950.0 um2, the area figures of `signoff run signoff/core.toml`), and every figure marked extracted below simulates their extraction with the termination, bias, CMFB, fail-safe detector and buffer from their schematics and estimated wire between the blocks.
 
 ## Pins
 
@@ -66,35 +66,35 @@ Min and max are over the five corners and both common modes, and typ is tt (both
 | PRBS7 bit errors | 254 bits at 400 Mb/s, 100 mV | | 0 | 0 | bits | extracted, every corner |
 | Checker lock at the end of the PRBS7 run | as above, lock within 40 bits | 1 | 1 | | | extracted, every corner |
 | PRBS7 bit errors at 800 Mb/s | 254 bits, 100 mV, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
-| Hysteresis, input-referred | slow triangle, read at DEC | 20.9 (ff_hot) | 32.4, 31.4 | 34.7 (ss_hot) | mV | extracted |
-| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | 19.2 | | 38.1 | mV | extracted |
-| Hysteresis, model | comparator's own over the preamplifier's gain | 19.9 (ff_hot) | 29.3, 30.3 | 32.5 (ss_hot) | mV | model |
-| Offset sigma | 30 samples at tt | | 2.08, 2.07 | | mV | extracted |
-| Offset sigma | 30 samples at tt and ss_hot | | 2.39, 2.34 | 2.41 (ss_hot) | mV | schematic |
-| Offset sigma, other corners | 30 samples at each | 2.02 (ss_cold) | | 2.22 (ff_hot) | mV | extracted |
-| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.93 (ff_cold) | 1.13, 1.11 | 1.35 (ss_hot) | ns | extracted |
-| Propagation delay, falling | as above | 0.94 (ff_cold) | 1.12, 1.11 | 1.34 (ss_hot) | ns | extracted |
-| Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling | 1.28 | | 1.40 | ns | extracted |
-| Propagation delay, model | as above | 0.88 (ff_cold) | 1.04 to 1.08 | 1.30 (ss_hot) | ns | model |
-| Model delay against the transistors | each edge, both common modes | 4.3 (ff_hot) | 6.3 | 7.2 (ff_cold) | % | model and extracted |
-| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 0.3 (ff_cold) | 14, 11 | 78 (ss_cold) | ps | extracted |
-| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2418 (ss_cold) | 2460 | | ps | model |
-| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.25 (ss_cold) | 0.30 | 0.38 (ff_hot) | mV | extracted |
-| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.757, 0.767 | | mA | extracted |
+| Hysteresis, input-referred | slow triangle, read at DEC | 20.7 (ff_hot) | 33.2, 32.2 | 35.6 (ss_hot) | mV | extracted |
+| Hysteresis, in every mismatch sample | 30 samples at ss_cold, ss_hot, ff_cold, ff_hot; sigma 0.70 to 1.37 mV | 19.3 | | 38.2 | mV | extracted |
+| Hysteresis, model | comparator's own over the preamplifier's gain | 18.5 (ff_hot) | 28.4, 29.3 | 31.5 (ss_hot) | mV | model |
+| Offset sigma | 30 samples at tt | | 2.39, 2.38 | | mV | extracted |
+| Offset sigma | 30 samples at tt and ss_hot | | 2.29, 2.26 | 2.31 (ss_hot) | mV | schematic |
+| Offset sigma, other corners | 30 samples at each | 2.31 (ss_cold) | | 2.57 (ff_hot) | mV | extracted |
+| Propagation delay, rising | 100 mV step after a settled state, pads to OUT at VDD/2 | 0.91 (ff_cold) | 1.09, 1.08 | 1.31 (ss_hot) | ns | extracted |
+| Propagation delay, falling | as above | 0.90 (ff_cold) | 1.09, 1.07 | 1.29 (ss_hot) | ns | extracted |
+| Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling; sigma 22 to 23 ps | 1.24 | | 1.35 | ns | extracted |
+| Propagation delay, model | as above | 0.85 (ff_cold) | 1.01 to 1.05 | 1.28 (ss_hot) | ns | model |
+| Model delay against the transistors | each edge, both common modes | 4.0 (ff_hot) | 6.1 | 6.4 (ff_cold) | % | model and extracted |
+| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 11 (ff_cold) | 22, 20 | 68 (ff_hot) | ps | extracted |
+| Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2427 (ss_cold) | 2467 | | ps | model |
+| Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.22 (ss_cold) | 0.28 | 0.34 (ff_hot) | mV | extracted |
+| Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.986, 0.997 | | mA | extracted |
 | Termination, differential | | 90.8 (ff_cold) | 107.2 | 124.4 (ss_hot) | ohm | schematic |
-| Trip shift with TESTP, with TESTN | pads shorted, read at DEC | 52.2 (ss_cold) | 59.6, 59.6 | 67.0 (ss_hot) | mV | extracted |
-| The same in every mismatch sample | 30 samples at tt | 52.5 | | 68.3 | mV | extracted |
-| Output common-mode move in a test state | | 0.58 (ff_cold) | 0.63 | 1.02 (ff_hot) | mV | extracted |
-| Headroom, smallest Vds - Vdsat | operating point, the stack with the bias and CMFB devices | 42.2 (ss_hot, 1.35 V) | 83.3, 80.4 | | mV | extracted |
-| Stack margin at plus and minus 100 mV, in every mismatch sample | 30 samples at ss_hot and ff_hot | 7.7 (ss_hot, 1.35 V) | | 63.9 | mV | extracted |
-| Comparator pair and tail margin, in every mismatch sample | as above | 17.0 (ss_hot, 1.35 V) | | 96.2 | mV | extracted |
-| CMFB loop phase margin | | 59.1 (ff_cold) | 61.4, 63.6 | 72.2 (ss_cold) | deg | extracted |
+| Trip shift with TESTP, with TESTN | pads shorted, read at DEC | 52.4 (ff_cold) | 59.7, 59.7 | 67.8 (ss_hot) | mV | extracted |
+| The same in every mismatch sample | 30 samples at tt; sigma 2.0 mV | 56.1 | | 64.2 | mV | extracted |
+| Output common-mode move in a test state | | 0.53 (ff_cold) | 0.59 | 0.95 (ff_hot) | mV | extracted |
+| Headroom, smallest Vds - Vdsat | operating point, the stack with the bias and CMFB devices | 42.0 (ff_hot, 1.35 V) | 83.3, 80.4 | | mV | extracted |
+| Stack margin at plus and minus 100 mV, in every mismatch sample | 30 samples at ss_hot and ff_hot; sigma 5.3 to 10.1 mV | 8.8 (ff_hot, 1.35 V) | | 61.9 | mV | extracted |
+| Comparator pair and tail margin, in every mismatch sample | as above; sigma 4.9 to 5.1 mV | 24.0 (ss_hot, 1.35 V) | | 99.3 | mV | extracted |
+| CMFB loop phase margin | | 58.6 (ff_cold) | 59.9, 62.6 | 68.9 (ss_cold) | deg | extracted |
 | Start-up, settling after the supply ramp | VDD and IREF from zero in 1 us | | 0 | 0 | ns | extracted |
-| Preamplifier gain with its CMFB | comparator load | 1.97 (ff_hot) | 2.48 | 2.98 (ss_cold) | | block |
-| Preamplifier bandwidth | as above | 776 (ss_cold) | 873 | 946 (ff_hot) | MHz | block |
-| Comparator's own hysteresis | alone, about VCMREF | 39.3 (ff_hot) | 73.4 | 81.4 (ss_cold) | mV | block |
+| Preamplifier gain with its CMFB | comparator load | 1.85 (ff_hot) | 2.32 | 2.80 (ss_cold) | | block |
+| Preamplifier bandwidth | as above | 680 (ss_cold) | 742 | 749 (ff_hot) | MHz | block |
+| Comparator's own hysteresis | alone, about VCMREF | 34.4 (ff_hot) | 66.8 | 77.8 (ss_cold) | mV | block |
 
-At the two resistor crossings that no corner holds, every bench that `make crossings` runs, run with `signoff sim` on the extracted core, gives 0 errors with lock, hysteresis 23.7 to 43.1 mV and a worst delay of 1.41 ns (ss at 1.62 V and 85 C with low resistors). In 30 mismatch samples there the slowest part takes 1.468 ns, which is the tightest figure of the design against the specification's 1.5 ns, and the hysteresis of 43.1 mV is the closest to its 45 mV limit. The README lists every bench there.
+At the two resistor crossings that no corner holds, every bench that `make crossings` runs, run with `signoff sim` on the extracted core, gives 0 errors with lock, hysteresis 24.0 to 44.1 mV and a worst delay of 1.35 ns (ss at 1.62 V and 85 C with low resistors). In 30 mismatch samples there the slowest part takes 1.389 ns, and 1.419 ns in a second draw of samples (`--seed 2`). The hysteresis of 44.1 mV there is the figure of the design closest to its limit. The README lists every bench there.
 
 ## Power-down and fail-safe
 
@@ -109,20 +109,20 @@ A line that idles at a logic level (plus or minus 100 mV held) is data, not an i
 | VDD current with EN low | 400 Mb/s clock on the pads, IREF from its own supply | | 0.00015 | 0.019 (ff_hot) | uA | extracted |
 | The same at ff, 1.98 V, 85 C | by hand, not a corner | | | 0.022 | uA | extracted |
 | OUT and IDLE in power-down | as above | | low | | | extracted, every corner |
-| Wake, EN rising to the first of a run of right bits | 400 Mb/s clock on the pads | 142 (ff_hot) | 182, 187 | 209 (ss_cold) | ns | extracted |
-| Wake with open pads after a long standby | OUT high after EN rises, never below VDD/2 after it | 0.67 (ff_cold) | 0.93 | 1.40 (ss_cold) | ns | extracted |
+| Wake, EN rising to the first of a run of right bits | 400 Mb/s clock on the pads | 162 (ff_hot) | 202, 207 | 244 (ss_cold) | ns | extracted |
+| Wake with open pads after a long standby | OUT high after EN rises, never below VDD/2 after it | 0.68 (ff_cold) | 0.93 | 1.39 (ss_cold) | ns | extracted |
 | Window edge where IDLE may assert, each polarity | 5 us triangle, read at the detector's gain stages | 41.2 (ff_cold) | 51.3, 50.8 | 61.9 (ss_hot) | mV | extracted |
-| Window edge in every mismatch sample | 30 samples at tt, ss_hot, ff_cold and ff_hot | 28.3 (ff_cold) | | 72.3 (ss_hot) | mV | extracted |
-| Window edge where IDLE releases | as above | 41.9 (ff_cold) | 52.1, 51.6 | 62.8 (ss_hot) | mV | extracted |
-| Assert time | driver idling at the common mode, or pads open | 140 (ff_hot) | 202 | 238 (ss_cold) | ns | extracted |
-| Release time | pads passing -50 mV to IDLE falling | 2.4 (ff_cold) | 3.1 | 5.0 (ss_cold) | ns | extracted |
+| Window edge in every mismatch sample | 30 samples at tt, ss_hot, ff_cold and ff_hot; sigma 3.0 to 4.2 mV | 34.0 (ff_cold) | | 67.9 (ss_hot) | mV | extracted |
+| Window edge where IDLE releases | as above | 41.9 (ff_cold) | 52.1, 51.7 | 62.8 (ss_hot) | mV | extracted |
+| Assert time | driver idling at the common mode, or pads open | 140 (ff_hot) | 202 | 237 (ss_cold) | ns | extracted |
+| Release time | pads passing -50 mV to IDLE falling | 2.4 (ff_cold) | 3.2, 3.1 | 5.2 (ss_cold) | ns | extracted |
 | VCT with open pads, 4 us after the driver is removed | | 1.07 (1.62 V corners) | 1.19 | 1.31 (ff_cold) | V | extracted |
 | OUT and IDLE with open pads, or pads shorted at 1.05 and 1.35 V | after the assert time | | high | | | extracted, every corner |
 | PRBS7 errors after 1 us of idle line | 254 bits at 400 Mb/s, lock within 40 bits | | 0 | 0 | bits | extracted, every corner |
 | Detector and VCT string current | line idle, tt | | 66 | | uA | schematic |
 | Load of the detector on each pad | AC at 100 MHz | 56 | 57 | 59 | fF | schematic |
 
-The extracted figures are from the whole run, on the extracted core with the termination, bias, CMFB, detector and buffer from their schematics. The two schematic figures are an operating point and an AC run of the detector alone. The modes cost 7 to 11 ps of delay at ss_hot and 8 ps at the slow hot resistor crossing, and 71 uA of supply current at 400 Mb/s (tt). Outside CI, `signoff sim signoff/silvar.toml idle --corner ff_hot,ss_cold --samples 30` (extracted core, 1.2 V common mode) gives an assert time of 123 to 260 ns and a release time of 2.7 to 5.1 ns over the 60 samples, with OUT right for the held levels and the idle line in every one.
+The extracted figures are from the whole run, on the extracted core with the termination, bias, CMFB, detector and buffer from their schematics. The two schematic figures are an operating point and an AC run of the detector alone. The modes cost 7 to 11 ps of delay at ss_hot and 8 ps at the slow hot resistor crossing, and 71 uA of supply current at 400 Mb/s (tt), in the whole run before the comparator was sped up. Outside CI, `signoff sim signoff/silvar.toml idle --corner ff_hot,ss_cold --samples 30` (extracted core, 1.2 V common mode) gives an assert time of 123 to 260 ns and a release time of 2.7 to 5.1 ns over the 60 samples, with OUT right for the held levels and the idle line in every one.
 
 ## Test procedure for a production tester
 
@@ -160,23 +160,23 @@ Its output stage adds t0 and the buffer its own delay, both measured in the same
 
 BER and the bathtub come from the model alone. A bit is wrong when OUT has not yet moved to it at the sampling instant, or has already moved to the next bit. Each transition's delay is the model's delay for its edge plus each data-dependent offset in turn, with the input noise turned into crossing jitter by the slope of the preamplifier's output at the trip point.
 
-The model bench runs all its block decks through the corner's models and cells, and then simulates the whole receiver's 100 mV delay, which it compares with the model's but never fits. Its figures at each corner, both common modes:
+The model bench runs all its block decks through the corner's models and cells, and then simulates the whole receiver's 100 mV delay, which it compares with the model's but never fits. The model's offset and hysteresis come from a short bench of their own, `thresholds` (model/thresholds.py), which runs only the comparator's trip deck and the preamplifier's AC deck, so that a slip in the comparator is judged in a few seconds a corner. The model bench's figures at each corner, both common modes (whole run, extracted core):
 
 | Corner | A | f3dB (MHz) | Trip points (mV) | Law n, rise and fall | Model delay (ns) | Transistors (ns) | Error (%) | Eye at 1e-12 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.43, 2.50 | 910, 910 | +36.5, -36.9 | 0.57, 0.61 | 1.04 to 1.08 | 1.11 to 1.13 | 6.3 | 2460 |
-| ss_cold | 2.91, 3.02 | 823, 821 | +40.3, -41.1 | 0.56, 0.57 | 1.04 to 1.13 | 1.09 to 1.15 | 4.8 | 2418 |
-| ss_hot | 2.49, 2.57 | 732, 716 | +40.5, -40.4 | 0.55, 0.59 | 1.28 to 1.30 | 1.33 to 1.35 | 4.4 | 2480 |
-| ff_cold | 2.30, 2.37 | 1123, 1083 | +31.5, -32.1 | 0.60, 0.62 | 0.88 to 0.92 | 0.93 to 0.95 | 7.2 | 2458 |
-| ff_hot | 1.94, 1.98 | 953, 913 | +19.6, -19.7 | 0.58, 0.58 | 1.11 to 1.14 | 1.16 to 1.19 | 4.3 | 2462 |
+| tt | 2.28, 2.35 | 741, 741 | +33.0, -33.8 | 0.67, 0.69 | 1.01 to 1.05 | 1.07 to 1.09 | 6.1 | 2467 |
+| ss_cold | 2.73, 2.83 | 606, 679 | +38.5, -39.2 | 0.63, 0.65 | 1.02 to 1.13 | 1.07 to 1.13 | 5.2 | 2427 |
+| ss_hot | 2.34, 2.41 | 609, 559 | +36.8, -36.7 | 0.64, 0.71 | 1.24 to 1.28 | 1.28 to 1.31 | 5.4 | 2464 |
+| ff_cold | 2.16, 2.23 | 897, 899 | +26.5, -27.5 | 0.78, 0.78 | 0.85 to 0.89 | 0.90 to 0.92 | 6.4 | 2468 |
+| ff_hot | 1.82, 1.86 | 750, 722 | +16.7, -17.6 | 0.64, 0.62 | 1.07 to 1.09 | 1.10 to 1.14 | 4.0 | 2464 |
 
-The model's data-dependent delay is under 0.2 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 7.3 to 73 ps, against 0.3 to 78 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.30 to 3.37 ns, `make bathtub` on the extracted core with the modes in place).
+The model's data-dependent delay is under 0.4 ps at every corner, because the preamplifier settles within a bit at 400 Mb/s. Its duty-cycle distortion, the difference of its two edges, is 21 to 63 ps, against 11 to 68 ps from the `dcd` bench on the transistors. The prbs bench samples OUT 2.43 ns after each input bit starts at the pads, inside the model's open eye at every corner (1.29 to 3.35 ns, `make plots` on the extracted core).
 
 ![Trip points](trip_points.png)
 
 ![Delay against input](delay_overdrive.png)
 
-From 20 to 100 mV the model follows the extracted receiver within 6.3 % at tt and ss_hot (1.05 V common mode). Above about 150 mV the transistors slow again, to 1.08 ns at 400 mV at tt against the model's 0.65 ns, which the linear one-pole model does not follow. The likely causes are the preamplifier's output limiting and the comparator starting from deeper in its settled state, which these runs do not separate. The model's law is fitted for 100 mV and is used there.
+From 75 to 100 mV the model follows the extracted receiver within 6.1 % at tt and ss_hot (1.05 V common mode, `make plots`). Below the window's upper edge, 75 mV at most, the fail-safe holds OUT high after a settled state, so the transistor points start there. Above about 150 mV the transistors slow again, to 1.05 ns at 400 mV at tt against the model's 0.69 to 0.74 ns, which the linear one-pole model does not follow. The likely causes are the preamplifier's output limiting and the comparator starting from deeper in its settled state, which these runs do not separate. The model's law is fitted for 100 mV and is used there.
 
 ![Bathtub](bathtub.png)
 
@@ -186,12 +186,12 @@ From 20 to 100 mV the model follows the extracted receiver within 6.3 % at tt an
 
 ![The drawn core](core_layout.png)
 
-The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 37.7 um) are drawn by `layout/core.py` with klayout.db. Both are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS. The input pair is a common centroid with dummies, and the tail, loads and comparator pairs are interdigitated inside tap rings. The comparator's load rows have a dummy on VDD at each end, and their latch nodes DN and DP are mirror images with equal drain area. No LEF is written for the cells.
+The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 61.5 um) are drawn by `layout/core.py` with klayout.db. Both are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS. The input pair is a common centroid with dummies, and the tail, loads and comparator pairs are interdigitated inside tap rings. The comparator's load rows have a dummy on VDD at each end, and their latch nodes DN and DP are mirror images with equal drain area. No LEF is written for the cells.
 
 ## Not covered
 
 - The termination, bias, CMFB, detector and buffer are simulated from their schematics with estimated wire, and are not drawn.
-- The window's edges have a sigma of 4 to 5 mV over 30 samples, about twice the plan's. The 30 samples at ss_hot and ff_cold stay within 28.3 to 72.3 mV, about 3 mV inside the limits, but a part three sigma out at either corner would fall outside 25 to 75 mV. Larger pair and load devices would lower the sigma, at the cost of more load on the pads.
+- The window's edges have a sigma of 3.0 to 4.2 mV over 30 samples, so at ss_hot the edge stands only 3.1 to 4.0 sigmas below 75 mV. The samples of the whole run stay within 34.0 to 67.9 mV, but a second draw (`signoff sim --seed 2`) put one sample at each common mode at ss_hot over the limit, at 75.8 and 76.2 mV. The detector's loads give most of the sigma.
 - The detector loads each pad with 56 to 59 fF, about twice the plan's 30 fF; the delay rows include it.
 - Power-up on an open line has no row. A scratch copy of `wake_open` with VDD and IREF ramped from zero in 1 us and EN tied to VDD, run once at each corner, kept the filter's capacitor below 15 mV, so IDLE stayed set, and OUT at VDD from the end of the ramp to 4 us.
 - The headroom bench reads each device's Vdsat from a copy of the device held at its terminal voltages, because extraction renumbers the devices. Under mismatch the copy draws its own threshold, so a sampled margin carries an error of about that threshold's sigma (2 to 3 mV for the PMOS cascodes and the comparator's pair).
@@ -200,4 +200,4 @@ The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 37.7 um) are draw
 - The checker bench has no case for an error right after a block boundary that follows a block of seven errors, and none for the block counters during hold. A random comparison of the checker against its earlier RTL delayed by two clocks (3 million clocks with holds, resets and slips, run outside the project) found no difference, but it is not a bench of the project.
 - In the prbs bench the transistor-level dfxtp_1 that OUT drives stands for the checker's first flip-flop, and the checker RTL behind it has its own input flop, so the co-simulation has one flop more than the chip. It only adds a clock of latency, which the bench allows for.
 
-The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner. `doc/plot_layout.py` draws the layout picture. The three curve plots were drawn on the receiver before the power-down and fail-safe modes and were not redrawn. The trip points and the 100 mV delays have since moved by under 0.1 mV and 11 ps. Below the window's edge (about 41 to 62 mV) OUT's delay after a settled state now includes the fail-safe, which holds OUT high, so the transistor points of the delay curve at 20 and 50 mV describe the comparator and no longer OUT.
+The plots are written by `doc/plot_curves.py` (`make plots`) from fresh `signoff sim` runs of the trip and delay benches on the extracted core and from the model bench at every corner, on the final design. `doc/plot_layout.py` draws the layout picture.

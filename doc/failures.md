@@ -157,7 +157,7 @@ More tail current helps only as far as the diode loads can carry it. Once latche
 3. Loads at 0.35 um, the kit's shortest low-Vt PMOS, at the same current density (schematic): 1.065 ns, but the off device leaks at ff_hot and the hysteresis there fell to 14.4 mV. Raising the ratio to 2.0 brought ff_hot back to 22.5 mV and took the slow hot crossing to 51.9 mV. Dropped.
 4. The output stage at 0.7, 0.8 and 1.5 times its size, and each buffer stage at 0.7 and 1.5 times (schematic): within 15 ps either way, the smaller output stage faster to rise and slower to fall.
 
-The comparator now runs at 400 uA with the loads of the second sizing at a ratio of 1.73 and the pair at twice its width. The supply current at tt rose by about 0.2 mA.
+The comparator now runs at 400 uA with the loads of the second sizing at a ratio of 1.73 and the pair at twice its width. In the whole run on the extracted core the delay at ss_hot is 1.309 and 1.293 ns, against the aim of 1.25 ns, and the supply current at tt rose from 0.767 to 0.997 mA. At the slow hot crossing the delay fell by 63 ps, from 1.410 to 1.347 ns (`make crossings`), more than the 40 ps at ss_hot; the runs do not show why.
 
 ## What spreads the delay over samples
 
@@ -182,4 +182,12 @@ The stack's signal margin at plus and minus 100 mV stood 22.2 mV above zero at s
 
 1. The VBP reference in four units (above): the sigma stayed at 10.3 and 6.7 mV (extracted core).
 2. The IREF diode at four and five times its area (w=4 and 5 um, l=2 um), which halved the sigma at 1.05 V: the 2 um long diode has a higher threshold than the 1 um mirrors, so every current fell by 20 and 38 %. Dropped, since every mirror would need new ratios.
-3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 mV at both common modes at ss_hot (schematic). Kept.
+3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 mV at both common modes at ss_hot (schematic). Kept: in the whole run on the extracted core the margin stands at 45.5 and 28.8 mV at ss_hot with sigmas of 10.1 and 6.1 mV, 4.5 and 4.7 sigmas.
+
+## The window from operating points was slower than the triangle
+
+To save CI time we read the window's edges from a DC sweep of the differential, since the detector's gain stages have no hysteresis. Each operating point of the whole receiver was slow to converge, and a run took 64 to 175 s in the whole run against about 2.4 s for the 5 us triangle. Two half sweeps that stop at 20 mV, clear of the comparator's trip points, still took 75 to 146 s (`signoff sim` at tt and ff_cold). The triangle stays, with a point every 1 mV instead of every 0.5 mV: at tt and ff_cold it gives the same edges within 0.01 mV in 1.8 to 2.3 s a run.
+
+## The model's ratio fault at 1.76
+
+With the comparator at 400 uA and a ratio of 1.76, fault_comparator_ratio (the cross-coupled loads at twice the diodes) raised the trip bench's hysteresis to 48.2 mV at ss_hot but the model's to only 43.3 mV, so fault_comparator_ratio_model was no longer caught (`signoff sim` of a patched copy, extracted core). The model takes the comparator's own trip points from a run of the comparator alone through the divider's resistance and divides them by the preamplifier's small-signal gain, and it reads the hysteresis 6 to 10 % below the receiver's trip bench at ss_hot. At the final ratio of 1.73 the same slip gives 51.4 mV at the trip bench and 46.3 mV in the model, which is caught. A second slip, the diode loads left at their 200 uA width while the tail and the cross-coupled loads were doubled, raises the model's hysteresis to 67 to 84 mV at every corner (schematic), and is kept beside it as fault_comparator_diode.
