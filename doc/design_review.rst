@@ -216,7 +216,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - A new extraction redraws every mismatch sample, and a met row whose worst sample sits a few millivolts inside its limit can fail on a redraw alone.
      - high
      - Each sampled row's nominal four of its own sigmas inside its limits at its worst corner. The test shifts' sigma fell from 3.4 to 3.8 mV to 2.0 mV with the VBP reference in four units, and the stack's signal margin rose by about 6.5 mV with a 5 % lower preamplifier gain (CMFB divider 1.56 kohm, comparator ratio 1.73), failure notes.
-     - Whole run, extracted core, nominal at the worst corner over that corner's sigma: signal margin 4.5 (ss_hot, 1.05 V) and 4.7 sigmas (ss_hot, 1.35 V), from 3.8 and 3.5; comparator margin 6.8; hysteresis 7.9 (ss_hot) and 8.1 (ff_hot); test shifts 9.6; delay 8.4. Second draw (``signoff sim --seed 2``, outside CI): the worst samples moved by 0.5 mV (hysteresis, 18.8 mV), 7.0 mV (signal margin, 6.3 mV), 4.1 mV (comparator margin, 19.9 mV) and 17 ps (delay, 1.366 ns), all inside their limits; the window's positive edge reached 76.2 mV at ss_hot, over 75 mV, where the first draw read 67.9 mV. The window's edges stand 3.1 to 4.0 sigmas inside at ss_hot and are left to the detector's repair. Met except the window.
+     - Whole run, extracted core, nominal at the worst corner over that corner's sigma: signal margin 4.5 (ss_hot, 1.05 V) and 4.7 sigmas (ss_hot, 1.35 V), from 3.8 and 3.5; comparator margin 6.8; hysteresis 7.9 (ss_hot) and 8.1 (ff_hot); test shifts 9.6; delay 8.4. Second draw (``signoff sim --seed 2``, outside CI): the worst samples moved by 0.5 mV (hysteresis, 18.8 mV), 7.0 mV (signal margin, 6.3 mV), 4.1 mV (comparator margin, 19.9 mV) and 17 ps (delay, 1.366 ns), all inside their limits; the window's positive edge reached 76.2 mV at ss_hot, over 75 mV, where the first draw read 67.9 mV. On the second draw the stack margin at ff_hot, 1.35 V stands 3.9 of that draw's sigmas inside (sigma 7.0 mV against 5.3 mV on the first draw), and every other row four or more. The window's edges stand 3.1 to 4.0 sigmas inside at ss_hot and are left to the detector's repair. Met on the first draw except the window; the stack margin at ff_hot is at the edge of the aim.
    * - DR-24
      - The delay margin sat at the slow hot crossing, 1.468 to 1.499 ns for the worst of 30 samples, with no room for drawing the other cells.
      - high
@@ -231,5 +231,5 @@ The plan was reviewed before any circuit was designed. A second reading of the p
      - CI had no room for the third stage: 1410 of 1800 s, 1366 s of it in silvar.toml, and the model's fault alone 800 s.
      - high
      - The model's thresholds in a short command bench, ``thresholds`` (about 4 s a corner against 180 s for the model bench), with the model's faults aimed at it; the trip bench's ramp slow only within half its peak; the window bench at a point every 1 mV; the three configurations run side by side. A DC sweep of the window was tried and dropped (failure notes).
-     - ``make check`` in the work tree: 17 min 1 s, silvar.toml 1018 s with its faults check in 60 s, core.toml 16 s and schematic.toml 62 s beside it.
+     - ``.ci/run`` on a fresh clone with an empty HOME: 18 min 49 s, silvar.toml 1126 s (spec check 1052 s, faults check 74 s), core.toml 19 s and schematic.toml 79 s beside it, all SIGNOFF PASS; from 30 min 18 s, with silvar.toml at 1746 s. ``make check`` in the work tree: 17 min 1 s. Closed for this stage; the drawing stages time their benches again.
 

@@ -17,7 +17,7 @@ Every block is a hand-written SPICE subcircuit on the kit's 1.8 V devices in `sp
 
 ## Results
 
-The extracted columns are from one whole run of `make check` in the work tree on the final design (`signoff run signoff/silvar.toml` within it), with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes. The sigma column is the sigma over the 30 samples of a sampled row at the corner and common mode where its nominal comes nearest a limit, from the same whole run (extracted core), with that nominal's distance to the limit in sigmas. The model's rows come from the model bench and the `thresholds` bench, whose block runs simulate the extracted core too. The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its conditions and its source.
+The extracted columns are from one whole run of `make check` in the work tree on the final design (`signoff run signoff/silvar.toml` within it), with silvar_preamp and silvar_comp extracted by signoff from the GDS of `layout/core.py` and the other blocks simulated from their schematics with estimated wire. `.ci/run` on a fresh clone of the same design gave the same 1771 values. The schematic column is the spec check of the same configuration (`signoff run signoff/silvar.toml --only spec`) in a copy of the project with the two layout keys taken out, so that every block is simulated from its schematic. The worst corner is the worst of the five corners at both input common modes. The sigma column is the sigma over the 30 samples of a sampled row at the corner and common mode where its nominal comes nearest a limit, from the same whole run (extracted core), with that nominal's distance to the limit in sigmas. The model's rows come from the model bench and the `thresholds` bench, whose block runs simulate the extracted core too. The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its conditions and its source.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Sigma | Status |
 |---|---|---|---|---|---|---|
@@ -88,22 +88,22 @@ The two modes of the second stage have rows of their own in the same configurati
 
 A new extraction changes every mismatch draw, so each sampled row is held to stand four of its own sigmas inside its limits at its worst corner. The second draw is `signoff sim signoff/silvar.toml trip testshift testmode headroom delay idle_window --seed 2`, outside CI, on the same extracted core. Each sigma is over 30 samples at the corner and common mode named.
 
-| Row | Limit | Worst corner, nominal | Sigma there | Nominal inside, sigmas | Worst sample, first draw | Worst sample, second draw |
-|---|---|---|---|---|---|---|
-| Hysteresis, lower limit | 15 mV | 20.7 mV (ff_hot, 1.35 V) | 0.70 mV | 8.1 | 19.3 mV | 18.8 mV |
-| Hysteresis, upper limit | 45 mV | 35.6 mV (ss_hot, 1.05 V) | 1.19 mV | 7.9 | 38.2 mV | 38.4 mV |
-| Offset sigma | 4 mV | | | | 2.39 (tt) to 2.57 mV (ff_hot) | 2.26 (tt) to 2.47 mV (ff_hot) |
-| Test shifts, lower limit, 30 samples at tt | 40 mV | 59.7 mV (tt) | 2.0 mV | 9.6 | 56.1 mV | 55.9 mV |
-| Test shifts, upper limit | 80 mV | 59.7 mV (tt) | 2.0 mV | 9.9 | 64.2 mV | 62.7 mV |
-| Output common-mode move in a test state | 50 mV | 0.59 mV (tt) | 0.25 mV | 197 | 1.41 mV | 1.69 mV |
-| Stack margin at plus and minus 100 mV | 0 mV | 45.5 mV (ss_hot, 1.05 V) | 10.1 mV | 4.5 | 8.8 mV (ff_hot, 1.35 V) | 6.3 mV (ff_hot, 1.35 V) |
-| The same at 1.35 V | 0 mV | 28.8 mV (ss_hot, 1.35 V) | 6.1 mV | 4.7 | 14.8 mV | 7.8 mV |
-| Comparator pair and tail margin | 0 mV | 34.2 mV (ss_hot, 1.35 V) | 5.0 mV | 6.8 | 24.0 mV | 19.9 mV |
-| Delay, 30 samples at ss_hot | 1.5 ns | 1.309 ns (rising, 1.05 V) | 23 ps | 8.4 | 1.349 ns | 1.366 ns |
-| Window edge, upper limit | 75 mV | 61.9 mV (ss_hot, 1.35 V) | 4.2 mV (negative side), 3.3 mV (positive side) | 3.1, 4.0 | 67.9 mV | 76.2 mV, over the limit |
-| Window edge, lower limit | 25 mV | 41.2 mV (ff_cold, 1.35 V) | 4.0 mV | 4.1 | 34.0 mV | 34.1 mV |
+| Row | Limit | Corner, nominal | Sigma, first draw | Inside, sigmas | Sigma, second draw | Inside, sigmas | Worst sample, first draw | Worst sample, second draw |
+|---|---|---|---|---|---|---|---|---|
+| Hysteresis, lower limit | 15 mV | ff_hot, 1.35 V: 20.7 mV | 0.70 mV | 8.1 | 0.71 mV | 7.9 | 19.3 mV | 18.8 mV |
+| Hysteresis, upper limit | 45 mV | ss_hot, 1.05 V: 35.6 mV | 1.19 mV | 7.9 | 1.29 mV | 7.3 | 38.2 mV | 38.4 mV |
+| Offset sigma | 4 mV | | | | | | 2.39 (tt) to 2.57 mV (ff_hot) | 2.26 (tt) to 2.47 mV (ff_hot) |
+| Test shifts, 30 samples at tt | 40 to 80 mV | tt: 59.7 mV | 2.0 mV | 9.6 | 1.3 mV | 14.8 | 56.1 to 64.2 mV | 55.9 to 62.7 mV |
+| Output common-mode move in a test state | 50 mV | tt: 0.59 mV | 0.25 mV | 197 | 0.32 mV | 156 | 1.41 mV | 1.69 mV |
+| Stack margin at plus and minus 100 mV | 0 mV | ss_hot, 1.05 V: 45.5 mV | 10.1 mV | 4.5 | 9.1 mV | 5.0 | 16.3 mV | 28.4 mV |
+| The same | 0 mV | ss_hot, 1.35 V: 28.8 mV | 6.1 mV | 4.7 | 6.2 mV | 4.7 | 14.8 mV | 7.8 mV |
+| The same | 0 mV | ff_hot, 1.35 V: 27.2 mV | 5.3 mV | 5.1 | 7.0 mV | 3.9 | 8.8 mV | 6.3 mV |
+| Comparator pair and tail margin | 0 mV | ss_hot, 1.35 V: 34.2 mV | 5.0 mV | 6.8 | 5.5 mV | 6.2 | 24.0 mV | 19.9 mV |
+| Delay, 30 samples at ss_hot | 1.5 ns | ss_hot, 1.05 V: 1.309 ns (rising) | 23 ps | 8.4 | 20 ps | 9.7 | 1.349 ns (falling) | 1.366 ns (rising) |
+| Window edge, upper limit | 75 mV | ss_hot, 1.35 V: 61.9 mV | 4.2 mV (negative side), 3.3 mV (positive side) | 3.1, 4.0 | 4.0, 3.8 mV | 3.3, 3.4 | 67.9 mV | 76.2 mV, over the limit |
+| Window edge, lower limit | 25 mV | ff_cold, 1.35 V: 41.2 mV | 4.0 mV | 4.1 | 3.7 mV | 4.4 | 34.0 mV | 34.1 mV |
 
-Every row but the window's stands four or more of its sigmas inside its limits. The window's edges stand 3.1 to 4.0 sigmas from 75 mV at ss_hot, and the second draw put two samples over it (76.2 and 75.8 mV, positive side, ss_hot); the first draw, which CI runs, has its worst at 67.9 mV. Their sigma comes from the detector's loads, which the detector's repair enlarges. The stack margin rose from 3.5 and 3.8 sigmas (22.2 mV with a sigma of 6.4 mV at 1.35 V, 38.7 mV with 10.0 mV at 1.05 V) with the preamplifier's gain 5 % lower, and the test shifts from 5.2 to 9.6 sigmas at tt with the load reference in four units (failure notes). The offset sigma at tt reads 2.39 and 2.29 mV on the two draws, against 2.08 mV in the whole run before this change (one draw), while the schematic's fell from 2.39 to 2.29 mV (`signoff/schematic.toml`); a sigma over 30 samples scatters by about 13 % between draws, so the two runs show no change beyond that. The hysteresis's worst sample and the delay's worst sample at ss_hot meet the aims of 19 mV and 1.35 ns on the first draw and miss them by 0.2 mV and 16 ps on the second.
+On the first draw, which CI runs, every row but the window's stands four or more of its sigmas inside its limits. On the second, the stack margin at ff_hot and 1.35 V stands 3.9 of that draw's sigmas inside (7.0 mV against 5.3 mV on the first); a sigma over 30 samples scatters by about 13 % between draws, and the two draws together give about 4.4. The window's edges stand 3.1 to 4.0 sigmas from 75 mV at ss_hot, and the second draw put two samples over it (76.2 and 75.8 mV, positive side, ss_hot); the first draw, which CI runs, has its worst at 67.9 mV. Their sigma comes from the detector's loads, which the detector's repair enlarges. The stack margin rose from 3.5 and 3.8 sigmas (22.2 mV with a sigma of 6.4 mV at 1.35 V, 38.7 mV with 10.0 mV at 1.05 V) with the preamplifier's gain 5 % lower, and the test shifts from 5.2 to 9.6 sigmas at tt with the load reference in four units (failure notes). The offset sigma at tt reads 2.39 and 2.29 mV on the two draws, against 2.08 mV in the whole run before this change (one draw), while the schematic's fell from 2.39 to 2.29 mV (`signoff/schematic.toml`); a sigma over 30 samples scatters by about 13 % between draws, so the two runs show no change beyond that. The hysteresis's worst sample and the delay's worst sample at ss_hot meet the aims of 19 mV and 1.35 ns on the first draw and miss them by 0.2 mV and 16 ps on the second.
 
 At the leakiest point of the ranges, ff at 1.98 V and 85 C, which no corner holds, `signoff sim signoff/silvar.toml standby --corner ff_cold --at temp=85` gives 0.022 uA at both common modes (extracted core). With open pads, VCT reaches 1.07 V at the 1.62 V corners, 1.19 V at tt and 1.31 V at ff_cold within 4 us (`idle_open`). The trip and testshift benches read DEC, the comparator's decision, because OUT's static transfer now includes the fail-safe; at every corner and both common modes they give the hysteresis within 0.10 mV, the offset within 0.05 mV and the test shifts within 0.55 mV of what they read from OUT on the receiver before the modes (`signoff sim`, extracted core). `fault_standby_string` (the VCMREF ladder tied to VDD without its switch) fails standby_current at every corner (6.7 to 10.8 uA), and `fault_idle_one_side` (the detector's N side without its source resistor) fails idle_window_low at every corner (1.2 to 5.2 mV).
 
@@ -139,7 +139,7 @@ At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, 
 | `idle`: held levels, shorted pads, assert, release | right, high, 168 ns, 4.0 ns | right, high, 233 ns, 2.9 ns |
 | `idle_open`: OUT and IDLE, VCT | high, 1.07 V | high, 1.31 V |
 
-The slow hot crossing is the tightest point of the delay, 1.35 ns against 1.5 ns, and of the hysteresis, 44.1 mV against 45 mV, because its low resistors lower the preamplifier's gain. In 30 mismatch samples there the slowest part takes 1.389 ns, against 1.468 and 1.499 ns in the two draws before this change, so 111 ps of the 1.5 ns are left for the drawn buffer and detector and the macro's wiring, against the 50 ps that the third stage's budget asks. A second draw there (`--seed 2`) reaches 1.419 ns, 19 ps over the aim of 1.40 ns. The hysteresis there rose from 43.1 to 44.1 mV with the 5 % lower gain. The supply current at 400 Mb/s is 0.986 and 0.997 mA at tt, of which the comparator's tail takes 0.4 mA and the detector and the VCT string 66 uA with the line idle. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. No row of signoff's checks stands there; it lists the rest of the macro's layout, which the third stage draws.
+The slow hot crossing is the tightest point of the delay, 1.35 ns against 1.5 ns, and of the hysteresis, 44.1 mV against 45 mV, because its low resistors lower the preamplifier's gain. In 30 mismatch samples there the slowest part takes 1.389 ns, against 1.468 and 1.499 ns in the two draws before this change, so 111 ps of the 1.5 ns are left for the drawn buffer and detector and the macro's wiring, against the 50 ps that the third stage's budget asks. A second draw there (`--seed 2`) reaches 1.419 ns, 19 ps over the aim of 1.40 ns. The hysteresis there rose from 43.1 to 44.1 mV. The supply current at 400 Mb/s is 0.986 and 0.997 mA at tt, of which the comparator's tail takes 0.4 mA and the detector and the VCT string 66 uA with the line idle. The comparator's output stage draws current only while OUT is low, so the figure depends on the data. The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. No row of signoff's checks stands there; it lists the rest of the macro's layout, which the third stage draws.
 
 ## Layout
 
@@ -160,7 +160,7 @@ make check   # builds the checker bench and the core from source and runs signof
 
 The project needs `signoff`, the sign-off tool installed on the build machines, together with ngspice 45 built with its Icarus bridge (`d_cosim`), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` with the kit in `$PDK_ROOT`, and a Python 3 (`$PYTHON_EXE`, or `python3`). `make` installs the Python packages that the project imports (numpy, scipy, pytest, matplotlib and KLayout's `klayout`) from PyPI where one is missing. `.ci/run` checks for the other tools and fails if one is missing. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. At present all three configurations end in SIGNOFF PASS, and the pending list holds only the parts of the second and third stages that are not built.
 
-`make check` runs the three configurations side by side, each into its own log under `build/check/`, and prints the logs once all have ended. In the work tree on the final design it took 17 min 1 s of wall time on this machine's 8 cores, against the 30-minute aim of CI and the 20 minutes that the third stage's budget asks, and all three configurations ended in SIGNOFF PASS: `signoff/silvar.toml` took 1018 s (its faults check 60 s of it), with `signoff/core.toml` (16 s) and `signoff/schematic.toml` (62 s) beside it. Before this change a clean-clone `.ci/run` took 30 min 18 s with the configurations one after another, and `signoff/silvar.toml` alone 1746 s (spec check 945 s, faults check 800 s).
+`make check` runs the three configurations side by side, each into its own log under `build/check/`, and prints the logs once all have ended. `.ci/run` on a fresh clone of the final design, with an empty HOME and nothing else running, took 18 min 49 s of wall time on this machine's 8 cores, against the 30-minute aim of CI and the 20 minutes that the third stage's budget asks, and all three configurations ended in SIGNOFF PASS: `signoff/silvar.toml` took 1126 s (spec check 1052 s, faults check 74 s), with `signoff/core.toml` (19 s) and `signoff/schematic.toml` (79 s) beside it. `make check` in the work tree took 17 min 1 s. Before this change a clean-clone `.ci/run` took 30 min 18 s with the configurations one after another, and `signoff/silvar.toml` alone 1746 s (spec check 945 s, faults check 800 s).
 
 The CPU time of each bench in the spec check of one whole run (`make check` in the work tree on the final design, read from signoff's run folders as the time from each run's command file to its log):
 

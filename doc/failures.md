@@ -182,7 +182,7 @@ The stack's signal margin at plus and minus 100 mV stood 22.2 mV above zero at s
 
 1. The VBP reference in four units (above): the sigma stayed at 10.3 and 6.7 mV (extracted core).
 2. The IREF diode at four and five times its area (w=4 and 5 um, l=2 um), which halved the sigma at 1.05 V: the 2 um long diode has a higher threshold than the 1 um mirrors, so every current fell by 20 and 38 %. Dropped, since every mirror would need new ratios.
-3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 mV at both common modes at ss_hot (schematic). Kept: in the whole run on the extracted core the margin stands at 45.5 and 28.8 mV at ss_hot with sigmas of 10.1 and 6.1 mV, 4.5 and 4.7 sigmas.
+3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 mV at both common modes at ss_hot (schematic). Kept: in the whole run on the extracted core the margin stands at 45.5 and 28.8 mV at ss_hot with sigmas of 10.1 and 6.1 mV, 4.5 and 4.7 sigmas, and 27.2 mV at ff_hot and 1.35 V with 5.3 mV, 5.1 sigmas. On a second draw of samples (`signoff sim --seed 2`) the sigma at ff_hot and 1.35 V read 7.0 mV, 3.9 sigmas, so that point sits at the edge of the aim.
 
 ## The window from operating points was slower than the triangle
 
