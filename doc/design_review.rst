@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed. A second reading of the p
    * - DR-1
      - The comparator's cross-coupled devices were smaller than its diode loads, so the stage had no hysteresis and trip would read about 0 mV.
      - high
-     - Cross-coupled ratio above 1; as built 1.62 with 630 ohm of degeneration between split tails (RV-1).
+     - Cross-coupled ratio above 1; as first built 1.62 with 630 ohm of degeneration between split tails (RV-1), now 1.73 with 315 ohm at twice the current (DR-24).
      - ``trip`` at tt: 29.9 mV at 1.05 V and 28.9 mV at 1.35 V. ``comp``, the comparator alone swept about VCMREF, gives its own hysteresis: 68.9 mV at tt, 39.6 to 76.3 mV over the corners (``signoff sim`` at each corner). Closed.
    * - DR-2
      - With OUT stuck low the checker seeded seven zeros, locked and counted no errors, and a slip after lock was never recovered.
