@@ -215,13 +215,13 @@ The plan was reviewed before any circuit was designed. A second reading of the p
    * - DR-23
      - A new extraction redraws every mismatch sample, and a met row whose worst sample sits a few millivolts inside its limit can fail on a redraw alone.
      - high
-     - Each sampled row's nominal four of its own sigmas inside its limits at its worst corner. The test shifts' sigma fell from 3.4 to 3.8 mV to 2.0 mV with the VBP reference in four units, and the stack's signal margin rose by about 6.5 mV with a 5 % lower preamplifier gain (CMFB divider 1.56 kohm, comparator ratio 1.73), failure notes.
-     - Whole run, extracted core, nominal at the worst corner over that corner's sigma: signal margin 4.5 (ss_hot, 1.05 V) and 4.7 sigmas (ss_hot, 1.35 V), from 3.8 and 3.5; comparator margin 6.8; hysteresis 7.9 (ss_hot) and 8.1 (ff_hot); test shifts 9.6; delay 8.4. Second draw (``signoff sim --seed 2``, outside CI): the worst samples moved by 0.5 mV (hysteresis, 18.8 mV), 7.0 mV (signal margin, 6.3 mV), 4.1 mV (comparator margin, 19.9 mV) and 17 ps (delay, 1.366 ns), all inside their limits; the window's positive edge reached 76.2 mV at ss_hot, over 75 mV, where the first draw read 67.9 mV. On the second draw the stack margin at ff_hot, 1.35 V stands 3.9 of that draw's sigmas inside (sigma 7.0 mV against 5.3 mV on the first draw), and every other row four or more. The window's edges stand 3.1 to 4.0 sigmas inside at ss_hot and are left to the detector's repair. Met on the first draw except the window; the stack margin at ff_hot is at the edge of the aim.
+     - Each sampled row's nominal four of its own sigmas inside its limits at its worst corner. The test shifts' sigma fell from 3.4 to 3.8 mV to 2.0 mV with the VBP reference in four units, and the stack's signal margin rose by 6.6 to 6.8 mV (schematic) with a 5 % lower preamplifier gain (CMFB divider 1.56 kohm, comparator ratio 1.73), failure notes.
+     - Whole run, extracted core, nominal at the worst corner over that corner's sigma: signal margin 4.5 (ss_hot, 1.05 V) and 4.7 sigmas (ss_hot, 1.35 V), from 3.9 and 3.5; comparator margin 6.8; hysteresis 7.9 (ss_hot) and 8.1 (ff_hot); test shifts 9.6; delay 8.4. Second draw (``signoff sim --seed 2``, outside CI): the worst samples moved by 0.5 mV (hysteresis, 18.8 mV), 2.5 mV (signal margin, 6.3 mV), 4.1 mV (comparator margin, 19.9 mV) and 17 ps (delay, 1.366 ns), all inside their limits; the window's positive edge reached 76.2 mV at ss_hot, over 75 mV, where the first draw read 67.9 mV. On the second draw the stack margin at ff_hot, 1.35 V stands 3.9 of that draw's sigmas inside (sigma 7.0 mV against 5.3 mV on the first draw), and every other row four or more. The window's edges stand 3.1 to 4.0 sigmas inside at ss_hot and are left to the detector's repair. Met on the first draw except the window; the stack margin at ff_hot is at the edge of the aim.
    * - DR-24
      - The delay margin sat at the slow hot crossing, 1.468 to 1.499 ns for the worst of 30 samples, with no room for drawing the other cells.
      - high
      - Up to 1.1 mA at tt for speed. The comparator's tail went from 200 to 400 uA, its pair from 10 to 20 um and its loads 1.8 times wider, since the latched diode carries the whole tail (failure notes). Aims: 1.25 ns nominal at ss_hot, 1.35 ns for the worst of 30 samples there, 1.40 ns for the worst of 30 at the slow hot crossing.
-     - Whole run, extracted core: 1.309 and 1.293 ns at ss_hot, from 1.349 and 1.337 ns; the worst of 30 samples there 1.349 ns, from 1.400 ns. ``make crossings``: 1.347 ns at the slow hot crossing, from 1.410 ns, and 1.389 ns for the slowest of its 30 samples, from 1.468 ns (1.419 ns in a second draw); its hysteresis 44.1 mV, from 43.1 mV. Supply current 0.986 and 0.997 mA at tt, from 0.757 and 0.767 mA. The nominal aim is missed after the four sizings in the failure notes; the slowest sizing that kept the comparator's pair in saturation is the one built. Open as an aim for the nominal delay; every delay row is met.
+     - Whole run, extracted core: 1.309 and 1.293 ns at ss_hot, from 1.349 and 1.337 ns; the worst of 30 samples there 1.349 ns, from 1.400 ns. ``make crossings``: 1.347 ns at the slow hot crossing, from 1.410 ns, and 1.389 ns for the slowest of its 30 samples, from 1.468 ns (1.419 ns in a second draw); its hysteresis 44.1 mV, from 43.1 mV. Supply current 0.986 and 0.997 mA at tt, from 0.757 and 0.767 mA. The nominal aim is missed after the four sizings in the failure notes; the fastest sizing that kept the comparator's pair in saturation is the one built. Open as an aim for the nominal delay; every delay row is met.
    * - DR-25
      - The model bench would not simulate a drawn top cell: its receiver deck includes spice/silvar_rx.spice itself.
      - medium

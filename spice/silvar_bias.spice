@@ -7,8 +7,8 @@ xmref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * PMOS load reference: wide-swing cascode diode, so the load mirrors at its own
 * Vds; m5r sits at the PMOS cascodes' density. Four units, 40 uA: the test
-* slices mirror this branch, and with one unit its mismatch gave 3.4 of the
-* 3.8 mV sigma of each test pin's shift.
+* slices mirror this branch, and with one unit its mismatch gave 3.1 to 3.6
+* mV of the 3.4 to 3.8 mV sigma of each test pin's shift (schematic, tt).
 xm7r AR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xm5r VBP VCASP AR VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xsbp VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48

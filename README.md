@@ -103,7 +103,7 @@ A new extraction changes every mismatch draw, so each sampled row is held to sta
 | Window edge, upper limit | 75 mV | ss_hot, 1.35 V: 61.9 mV | 4.2 mV (negative side), 3.3 mV (positive side) | 3.1, 4.0 | 4.0, 3.8 mV | 3.3, 3.4 | 67.9 mV | 76.2 mV, over the limit |
 | Window edge, lower limit | 25 mV | ff_cold, 1.35 V: 41.2 mV | 4.0 mV | 4.1 | 3.7 mV | 4.4 | 34.0 mV | 34.1 mV |
 
-On the first draw, which CI runs, every row but the window's stands four or more of its sigmas inside its limits. On the second, the stack margin at ff_hot and 1.35 V stands 3.9 of that draw's sigmas inside (7.0 mV against 5.3 mV on the first); a sigma over 30 samples scatters by about 13 % between draws, and the two draws together give about 4.4. The window's edges stand 3.1 to 4.0 sigmas from 75 mV at ss_hot, and the second draw put two samples over it (76.2 and 75.8 mV, positive side, ss_hot); the first draw, which CI runs, has its worst at 67.9 mV. Their sigma comes from the detector's loads, which the detector's repair enlarges. The stack margin rose from 3.5 and 3.8 sigmas (22.2 mV with a sigma of 6.4 mV at 1.35 V, 38.7 mV with 10.0 mV at 1.05 V) with the preamplifier's gain 5 % lower, and the test shifts from 5.2 to 9.6 sigmas at tt with the load reference in four units (failure notes). The offset sigma at tt reads 2.39 and 2.29 mV on the two draws, against 2.08 mV in the whole run before this change (one draw), while the schematic's fell from 2.39 to 2.29 mV (`signoff/schematic.toml`); a sigma over 30 samples scatters by about 13 % between draws, so the two runs show no change beyond that. The hysteresis's worst sample and the delay's worst sample at ss_hot meet the aims of 19 mV and 1.35 ns on the first draw and miss them by 0.2 mV and 16 ps on the second.
+On the first draw, which CI runs, every row but the window's stands four or more of its sigmas inside its limits. On the second, the stack margin at ff_hot and 1.35 V stands 3.9 of that draw's sigmas inside (7.0 mV against 5.3 mV on the first); a sigma over 30 samples scatters by about 13 % between draws, and the two draws together give about 4.4. The window's edges stand 3.1 to 4.0 sigmas from 75 mV at ss_hot, and the second draw put two samples over it (76.2 and 75.8 mV, positive side, ss_hot); the first draw, which CI runs, has its worst at 67.9 mV. Their sigma comes from the detector's loads, which the detector's repair enlarges. The stack margin rose from 3.5 and 3.9 sigmas (22.2 mV with a sigma of 6.4 mV at 1.35 V, 38.7 mV with 10.0 mV at 1.05 V) with the preamplifier's gain 5 % lower, and the test shifts from 5.2 to 9.6 sigmas at tt with the load reference in four units (failure notes). The offset sigma at tt reads 2.39 and 2.29 mV on the two draws, against 2.08 mV in the whole run before this change (one draw), while the schematic's fell from 2.39 to 2.29 mV (`signoff/schematic.toml`); a sigma over 30 samples scatters by about 13 % between draws, so the two runs show no change beyond that. The hysteresis's worst sample and the delay's worst sample at ss_hot meet the aims of 19 mV and 1.35 ns on the first draw and miss them by 0.2 mV and 16 ps on the second.
 
 At the leakiest point of the ranges, ff at 1.98 V and 85 C, which no corner holds, `signoff sim signoff/silvar.toml standby --corner ff_cold --at temp=85` gives 0.022 uA at both common modes (extracted core). With open pads, VCT reaches 1.07 V at the 1.62 V corners, 1.19 V at tt and 1.31 V at ff_cold within 4 us (`idle_open`). The trip and testshift benches read DEC, the comparator's decision, because OUT's static transfer now includes the fail-safe; at every corner and both common modes they give the hysteresis within 0.10 mV, the offset within 0.05 mV and the test shifts within 0.55 mV of what they read from OUT on the receiver before the modes (`signoff sim`, extracted core). `fault_standby_string` (the VCMREF ladder tied to VDD without its switch) fails standby_current at every corner (6.7 to 10.8 uA), and `fault_idle_one_side` (the detector's N side without its source resistor) fails idle_window_low at every corner (1.2 to 5.2 mV).
 
@@ -114,7 +114,7 @@ The mismatch samples of the two columns are different draws, because the drawn c
 | silvar_preamp | 1314.6 um2 | 0 errors | matched | differential gain with the CMFB, comparator load | 1.8 to 3.5 | 2.32 | 2.80 | 1.85 |
 | silvar_comp | 950.0 um2 | 0 errors | matched | the comparator's own hysteresis, alone about VCMREF | 30 to 90 mV | 66.8 mV | 77.8 mV | 34.4 mV |
 
-The areas are signoff's area_um2 figures. The receiver's hysteresis is the comparator's own divided by the preamplifier's gain, so each block is held to the window that keeps the quotient within 15 to 45 mV. The preamplifier's bandwidth from the same bench is 742 MHz at tt, 680 MHz at ss_cold and 749 MHz at ff_hot, from 873, 776 and 946 MHz with the 200 uA comparator, whose input pair was half as wide. The comparator's own hysteresis at ff_hot, 34.4 mV, is 4.4 mV inside its window now that the gain is 5 % lower.
+The areas are signoff's area_um2 figures. The receiver's hysteresis is the comparator's own divided by the preamplifier's gain, so each block is held to the window that keeps the quotient within 15 to 45 mV. The preamplifier's bandwidth from the same bench is 742 MHz at tt, 680 MHz at ss_cold and 749 MHz at ff_hot, from 873, 776 and 946 MHz with the 200 uA comparator, whose input pair was half as wide. The comparator's own hysteresis at ff_hot, 34.4 mV, is 4.4 mV inside its window, since its ratio was lowered with the gain.
 
 At the two resistor crossings (ss, 1.62 V, 85 C with low resistors; ff, 1.98 V, -20 C with high resistors), at both common modes, `make crossings` runs every block's benches with `signoff sim` on the extracted core, and `delay` with 30 samples at the slow hot one:
 
@@ -183,7 +183,7 @@ The CPU time of each bench in the spec check of one whole run (`make check` in t
 | `thresholds` | 5 | 20 s | 4 s | the model's hysteresis |
 | `cmfb_loop`, `noise`, `term` | 20 | 16 s | 0.8 s | phase margin, input noise, termination |
 
-The ngspice runs add up to about 7150 CPU seconds, about 7.5 times the spec check's wall time. Three changes paid for the larger comparator, whose runs are slower, and made room for the drawing work. The model's offset and hysteresis come from their own short bench, `thresholds`, so the faults check no longer runs the model bench at five corners one after another (60 s against 800 s). The `trip` triangle is slow only within half its peak, where every trip point lies, and quick outside (3.2 s a run against 4.4 s; `signoff sim` of the old and new decks at every corner and 1.05 V on the extracted core, at a ratio of 1.76, gave the hysteresis within 0.015 mV and the offset within 0.01 mV). The `idle_window` triangle takes a point every 1 mV rather than every 0.5 mV (1.8 s a run against 2.4 s, the same edges within 0.01 mV). A DC sweep of the window was tried and dropped, because every operating point of the whole receiver is slow to converge (failure notes).
+The runs add up to about 7100 CPU seconds with the model and thresholds benches, the checker's flow left out, about 7.4 times the spec check's 956 s of wall time. Three changes paid for the larger comparator, whose runs are slower, and made room for the drawing work. The model's offset and hysteresis come from their own short bench, `thresholds`, so the faults check no longer runs the model bench at five corners one after another (60 s against 800 s). The `trip` triangle is slow only within half its peak, where every trip point lies, and quick outside (3.2 s a run against 4.4 s; `signoff sim` of the old and new decks at every corner and 1.05 V on the extracted core, at a ratio of 1.76, gave the hysteresis within 0.015 mV and the offset within 0.01 mV). The `idle_window` triangle takes a point every 1 mV rather than every 0.5 mV (1.8 s a run against 2.4 s, the same edges within 0.01 mV). A DC sweep of the window was tried and dropped, because every operating point of the whole receiver is slow to converge (failure notes).
 
 ## Design figures
 
@@ -193,14 +193,14 @@ Where simulation moved a figure of the plan, the design follows the simulation:
 |---|---|---|---|
 | VCMREF | VDD - 0.55 V | 8/13 VDD (0.615), from equal res_high_po units | the middle of the output window stays near this fraction of VDD at every corner, while an IR drop moved the wrong way over process |
 | Preamplifier gain | 3.5 | 2.32 at tt, 1.85 at ff_hot, 2.80 at ss_cold (`noise` bench, whole run, extracted core) | a smaller swing keeps the stack in saturation at plus and minus 100 mV at 1.35 V common mode and 1.62 V, with four sigmas of mismatch to spare at ss_hot |
-| Divider, a side | 2.9 kohm | 1.56 kohm at tt, from 1.66 kohm | sets that gain with gm1 at 1.50 and 1.56 mS at tt (`headroom` bench); the 5 % smaller swing raised the stack's signal margin by 6.6 mV at ss_hot (schematic) |
+| Divider, a side | 2.9 kohm | 1.56 kohm at tt, from 1.66 kohm (scaled by the two lengths' resistance, 1.525 against 1.626 kohm, in operating points of each resistor alone at tt in plain ngspice) | sets that gain with gm1 at 1.50 and 1.56 mS at tt (`headroom` bench); the 5 % smaller swing raised the stack's signal margin by 6.6 to 6.8 mV at ss_hot (schematic) |
 | NMOS cascodes | | 48 um | the input device's drain keeps its room at plus and minus 100 mV at 1.35 V common mode |
 | Test slice | 36 uA | 44 uA at tt (`headroom` bench) | gm1 is 1.5 mS at tt rather than 1.2 mS, and the slice is sized for 60 mV at the input |
 | PMOS cascodes | | 60 um, their bias reference at the same density | a lower Vdsat frees room at the top of the output window, which VCASP gives to the cascodes at the signal's peak |
 | PMOS load reference | 10 uA | 40 uA in four units | the test slices mirror it, and with one unit its mismatch gave most of the test shifts' 3.4 to 3.8 mV sigma; now 2.0 mV at tt |
 | VCASP reference | 10 uA | 40 uA in four units and a 1.41 um wide resistor | its mismatch moved the cascodes' margin one for one |
 | VCASN replica | input device at the pair's density, 0.27 V in a resistor | input device at a tenth of that density, 0.14 V in the resistor, its PMOS source from its own low-density diode | less of the drop follows the resistor corners, and the source stays saturated at 1.35 V and 1.62 V |
-| Comparator cross-coupled ratio | 2 to 2.5 | 1.73, loads 0.40 um long | with the degeneration below, centres the hysteresis between 15 and 45 mV over the corners and the resistor crossings at the lower preamplifier gain; the shorter loads hold the pair's drains higher and answer faster |
+| Comparator cross-coupled ratio | 2 to 2.5 | 1.73, loads 0.40 um long | with the degeneration below, holds the hysteresis between 15 and 45 mV over the corners and the resistor crossings at the lower preamplifier gain (20.7 to 35.6 mV, 44.1 mV at the slow hot crossing); the shorter loads hold the pair's drains higher and answer faster |
 | Comparator tail | one 300 uA source | two 200 uA sources with 315 ohm of res_high_po between the sources, from 2 x 100 uA and 630 ohm | the latch nodes slew about 0.9 V at each decision, so the decision time follows the current; part of the comparator's own hysteresis follows the divider's poly, and so the gain, over the resistor corners |
 | Comparator input pair | regular Vt | low Vt | the preamplifier's output common mode is 0.96 V at ss_cold and 1.35 V (`headroom` bench), where a regular pair put the comparator's tail in triode |
 | Comparator pair and loads | one finger each | two fingers each, the pair 20 um and the diodes 11.34 um a device; the pair drawn A B B A, each load's two fingers about its own drain strip, with a dummy at each end of the load rows | once latched, the winning diode carries the whole tail and sets how low the winning pair device's drain falls, so the loads grew with the tail; they set the offset and the hysteresis, so the pair is interdigitated and the latch nodes DN and DP see the same drain area, edges and wiring |

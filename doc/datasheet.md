@@ -134,7 +134,7 @@ The test mode checks the gain path and screens a large offset with DC levels alo
 4. Lower TESTN and raise TESTP. OUT must go high.
 5. Lower TESTP and raise TESTN again. OUT must go low.
 
-Step 2 screens the detector with the same fixture. Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.2 to 67.0 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
+Step 2 screens the detector with the same fixture. Each pin steers a slice of one preamplifier load into the other output, so its current is worth about 60 mV at the input (52.4 to 67.8 mV over the corners). A part passes only if both states are forced, so a dead gain path or an offset large enough to defeat either polarity fails. Credit a state only when OUT was at the other level just before it, because a state left over from the previous step would otherwise pass for a forced one. Each state needs well under a microsecond on the receiver (the `testmode` bench holds each for 60 ns), so the tester's slow clock sets the time. Both forced states held in every one of 30 mismatch samples at each of the five corners (extracted).
 
 ## The checker
 

@@ -150,12 +150,12 @@ The first `idle_window` bench ran its triangle in 500 ns. The gain stages lag th
 
 With the modes in place the delay at ss_hot was 1.349 ns (whole run, extracted core), and a scratch copy of the delay deck that also read the preamplifier's outputs, DN, DP and DEC (`signoff sim` at ss_hot, 1.05 V, extracted core) split it as follows: 236 ps from the pads' crossing to the preamplifier's outputs crossing, 977 ps from there to DEC at half supply, and 135 to 153 ps in the buffer. Of the comparator's share, about 700 ps passed before DN and DP crossed and 230 to 280 ps after. DN and DP swing from 0.63 to 1.57 V, and each slewed at about 0.85 V/ns, so the latch is slew-bound and the overdrive hardly matters.
 
-More tail current helps only as far as the diode loads can carry it. Once latched, the winning side's diode carries the whole tail, so its Vsg sets how low DN falls, and the winning pair device needs that drain room. Each sizing below was run with `signoff sim` at ss_hot and 1.35 V, with the trip, delay and headroom benches:
+More tail current helps only as far as the diode loads can carry it. Once latched, the winning side's diode carries the whole tail, so its Vsg sets how low DN falls, and the winning pair device needs that drain room. Each sizing below was run with `signoff sim` at ss_hot, with the trip, delay and headroom benches; the schematic figures are at 1.35 V, the extracted delays at 1.05 V and the margins at 1.35 V:
 
-1. Tail 400 uA in twice the fingers, pair twice as wide, degeneration in six segments rather than three, loads as they were (drawn, extracted core): 1.224 and 1.217 ns, but the winning pair device 117 mV into triode at plus and minus 100 mV.
-2. The same with the loads 1.25, 1.4, 1.6 and 1.8 times as wide (schematic): the pair's margin went from -69 to -35, +6 and +23 mV, and the delay from 1.071 to 1.086, 1.107 and 1.126 ns, against 1.160 ns for the 200 uA comparator. The loads at 1.8 times were drawn: 1.313 and 1.299 ns (extracted core), 36 ps faster, with the comparator's tail again the limit of its margin.
+1. Tail 400 uA in twice the fingers, pair twice as wide, degeneration in six segments rather than three, loads as they were, ratio 1.78 (drawn, extracted core): 1.224 and 1.217 ns, but the winning pair device 117 mV into triode at plus and minus 100 mV.
+2. The same with the loads 1.25, 1.4, 1.6 and 1.8 times as wide at a ratio of 1.75 (schematic): the pair's margin went from -69 to -35, +6 and +23 mV, and the delay from 1.071 to 1.086, 1.107 and 1.126 ns, against 1.160 ns for the 200 uA comparator. The loads at 1.8 times were drawn, at a ratio of 1.76: 1.313 and 1.299 ns (extracted core), 36 ps faster, with the comparator's tail again the limit of its margin.
 3. Loads at 0.35 um, the kit's shortest low-Vt PMOS, at the same current density (schematic): 1.065 ns, but the off device leaks at ff_hot and the hysteresis there fell to 14.4 mV. Raising the ratio to 2.0 brought ff_hot back to 22.5 mV and took the slow hot crossing to 51.9 mV. Dropped.
-4. The output stage at 0.7, 0.8 and 1.5 times its size, and each buffer stage at 0.7 and 1.5 times (schematic): within 15 ps either way, the smaller output stage faster to rise and slower to fall.
+4. The output stage at 0.7 and 0.8 times its size (schematic): within 15 ps either way, faster to rise and slower to fall; at 1.5 times, 33 and 53 ps slower. Each buffer stage at 0.7 and 1.5 times: under 5 ps either way.
 
 The comparator now runs at 400 uA with the loads of the second sizing at a ratio of 1.73 and the pair at twice its width. In the whole run on the extracted core the delay at ss_hot is 1.309 and 1.293 ns, against the aim of 1.25 ns, and the supply current at tt rose from 0.767 to 0.997 mA. At the slow hot crossing the delay fell by 63 ps, from 1.410 to 1.347 ns (`make crossings`), more than the 40 ps at ss_hot; the runs do not show why.
 
@@ -163,7 +163,7 @@ The comparator now runs at 400 uA with the loads of the second sizing at a ratio
 
 At the slow hot crossing the delay of 30 samples spread by about 190 ps. With the mismatch of one block switched off at a time (the kit's mult parameter on each device, scratch copies of the schematic, `signoff sim signoff/hand/crossings.toml delay --schematic --samples 30`, the 400 uA comparator before its final ratio), the sigma of the rising and falling delay over both common modes was:
 
-| Mismatch | Rising | Falling | Offset sigma at tt |
+| Mismatch | Rising | Falling | Offset sigma at tt, from testshift's untested midpoint |
 |---|---|---|---|
 | every device | 26 ps | 23 ps | 2.21 mV |
 | comparator off | 15 ps | 16 ps | 1.53 mV |
@@ -178,11 +178,11 @@ Each test pin's shift had a sigma of 3.4 to 3.8 mV in 30 samples at tt, so at ss
 
 ## Stack margin under four of its sigmas
 
-The stack's signal margin at plus and minus 100 mV stood 22.2 mV above zero at ss_hot and 1.35 V with a sigma of 6.4 to 6.7 mV, and 38.7 mV at 1.05 V with a sigma of 10.0 to 10.3 mV: 3.3 and 3.8 sigmas. Switching off the mismatch of one group at a time (scratch copies of the schematic, `headroom` with 30 samples at ss_hot) showed the bias block as the source: the sigma fell from 9.6 and 7.2 mV to 4.1 and 3.9 mV without it, and to 6.2 and 6.5 mV without the IREF diode alone, 7.7 and 7.1 mV without the VCASP branch and 9.6 and 6.1 mV without the VCASN replica. The preamplifier's and the CMFB's own mismatch moved it by under 0.5 mV. Three sizings were tried:
+The stack's signal margin at plus and minus 100 mV stood 22.2 mV above zero at ss_hot and 1.35 V with a sigma of 6.4 to 6.7 mV, and 38.7 mV at 1.05 V with a sigma of 10.0 to 10.3 mV: 3.3 and 3.8 sigmas. Switching off the mismatch of one group at a time (scratch copies of the schematic, `headroom` with 30 samples at ss_hot) showed the bias block as the source: the sigma fell from 9.6 and 7.2 mV to 4.1 and 3.9 mV without it, and to 6.2 and 6.5 mV without the IREF diode alone, 7.7 and 7.1 mV without the VCASP branch and 9.6 and 6.1 mV without the VCASN replica. The preamplifier's and the CMFB's own mismatch moved it by 0.6 mV at most. Three sizings were tried:
 
 1. The VBP reference in four units (above): the sigma stayed at 10.3 and 6.7 mV (extracted core).
-2. The IREF diode at four and five times its area (w=4 and 5 um, l=2 um), which halved the sigma at 1.05 V: the 2 um long diode has a higher threshold than the 1 um mirrors, so every current fell by 20 and 38 %. Dropped, since every mirror would need new ratios.
-3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 mV at both common modes at ss_hot (schematic). Kept: in the whole run on the extracted core the margin stands at 45.5 and 28.8 mV at ss_hot with sigmas of 10.1 and 6.1 mV, 4.5 and 4.7 sigmas, and 27.2 mV at ff_hot and 1.35 V with 5.3 mV, 5.1 sigmas. On a second draw of samples (`signoff sim --seed 2`) the sigma at ff_hot and 1.35 V read 7.0 mV, 3.9 sigmas, so that point sits at the edge of the aim.
+2. The IREF diode at four and five times its area (w=4 and 5 um, l=2 um, schematic), which halved the sigma at 1.05 V: the 2 um long diode has a higher threshold than the 1 um mirrors, so every current fell by 20 and 38 %. Dropped, since every mirror would need new ratios.
+3. A lower preamplifier gain, from the CMFB divider at 1.56 kohm rather than 1.66 kohm, with the comparator's ratio from 1.76 to 1.73 so that the hysteresis at the input stays where it was: the swing at 100 mV in is 5 % smaller, and the margin rose by 6.6 to 6.8 mV at ss_hot (schematic). Kept: in the whole run on the extracted core the margin stands at 45.5 and 28.8 mV at ss_hot with sigmas of 10.1 and 6.1 mV, 4.5 and 4.7 sigmas, and 27.2 mV at ff_hot and 1.35 V with 5.3 mV, 5.1 sigmas. On a second draw of samples (`signoff sim --seed 2`) the sigma at ff_hot and 1.35 V read 7.0 mV, 3.9 sigmas, so that point sits at the edge of the aim.
 
 ## The window from operating points was slower than the triangle
 
@@ -190,4 +190,12 @@ To save CI time we read the window's edges from a DC sweep of the differential, 
 
 ## The model's ratio fault at 1.76
 
-With the comparator at 400 uA and a ratio of 1.76, fault_comparator_ratio (the cross-coupled loads at twice the diodes) raised the trip bench's hysteresis to 48.2 mV at ss_hot but the model's to only 43.3 mV, so fault_comparator_ratio_model was no longer caught (`signoff sim` of a patched copy, extracted core). The model takes the comparator's own trip points from a run of the comparator alone through the divider's resistance and divides them by the preamplifier's small-signal gain, and it reads the hysteresis 6 to 10 % below the receiver's trip bench at ss_hot. At the final ratio of 1.73 the same slip gives 51.4 mV at the trip bench and 46.3 mV in the model, which is caught. A second slip, the diode loads left at their 200 uA width while the tail and the cross-coupled loads were doubled, raises the model's hysteresis to 67 to 84 mV at every corner (schematic), and is kept beside it as fault_comparator_diode.
+With the comparator at 400 uA and a ratio of 1.76, fault_comparator_ratio (the cross-coupled loads at twice the diodes) raised the trip bench's hysteresis to 48.2 mV at ss_hot but the model's to only 43.3 mV, so fault_comparator_ratio_model was no longer caught (`signoff sim` of a patched copy, extracted core). The model takes the comparator's own trip points from a run of the comparator alone through the divider's resistance and divides them by the preamplifier's small-signal gain, and it reads the hysteresis 6 to 10 % below the receiver's trip bench at ss_hot. At the final ratio of 1.73 the same slip gives 51.4 mV at the trip bench and 46.3 mV in the model, which is caught. A second slip, the diode loads left at their 200 uA width while the tail and the cross-coupled loads were doubled, raises the model's hysteresis to 64 to 89 mV at every corner (the faults check of the clean-clone CI run, extracted core), and is kept beside it as fault_comparator_diode.
+
+## The pair's gate left open in the redrawn comparator
+
+The first GDS of the 400 uA comparator failed LVS: one INP finger of the pair was a net of its own (`signoff extract signoff/core.toml silvar_comp`). The INP trunk stopped at the old gate bus, 5 um short of the new one. The script's name for the pair's finger width was also the loop variable of the dummy gates further down, so the trunks were sized after that loop had rebound it. The width now has a name of its own, and LVS matches.
+
+## Delay plot points inside the window
+
+`doc/plot_curves.py` measured the receiver's delay at 20, 30 and 50 mV. Since the fail-safe was added, OUT stays high after a settled state below the window's edge, so those runs found no edge and the script stopped. The transistor points now start at 75 mV, above the window's highest edge. Once, in `make plots`, the six ss_hot runs of the delay sweep stopped after their operating point with no error in their logs; the rerun passed, and the cause was not found.
