@@ -77,7 +77,7 @@ Min and max are over the five corners and both common modes, and typ is tt (both
 | Propagation delay, in every mismatch sample | 30 samples at ss_hot, rising and falling; sigma 22 to 23 ps | 1.24 | | 1.35 | ns | extracted |
 | Propagation delay, model | as above | 0.85 (ff_cold) | 1.01 to 1.05 | 1.28 (ss_hot) | ns | model |
 | Model delay against the transistors | each edge, both common modes | 4.0 (ff_hot) | 6.1 | 6.4 (ff_cold) | % | model and extracted |
-| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV | 11 (ff_cold) | 22, 20 | 68 (ff_hot) | ps | extracted |
+| Duty-cycle distortion | 1010 at 400 Mb/s, 100 mV, nominal at the five corners, without mismatch | 11 (ff_cold) | 22, 20 | 68 (ff_hot) | ps | extracted |
 | Eye width at BER 1e-12 | 100 mV, 400 Mb/s, PRBS7 | 2427 (ss_cold) | 2467 | | ps | model |
 | Input noise, rms | estimate from .noise of the preamplifier at the comparator's input | 0.22 (ss_cold) | 0.28 | 0.34 (ff_hot) | mV | extracted |
 | Supply current | 400 Mb/s PRBS7, checker excluded, tt only | | 0.986, 0.997 | | mA | extracted |
@@ -192,6 +192,7 @@ The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 61.5 um) are draw
 
 - The termination, bias, CMFB, detector and buffer are simulated from their schematics with estimated wire, and are not drawn.
 - The window's edges have a sigma of 3.0 to 4.2 mV over 30 samples, so at ss_hot the edge stands only 3.1 to 4.0 sigmas below 75 mV. The samples of the whole run stay within 34.0 to 67.9 mV, but a second draw (`signoff sim --seed 2`) put one sample at each common mode at ss_hot over the limit, at 75.8 and 76.2 mV. The detector's loads give most of the sigma.
+- Duty-cycle distortion follows each part's input offset and is larger at ff, 1.98 V, 85 C, which no corner holds, and in mismatch some parts there exceed 250 ps.
 - The detector loads each pad with 56 to 59 fF, about twice the plan's 30 fF; the delay rows include it.
 - Power-up on an open line has no row. A scratch copy of `wake_open` with VDD and IREF ramped from zero in 1 us and EN tied to VDD, run once at each corner, kept the filter's capacitor below 15 mV, so IDLE stayed set, and OUT at VDD from the end of the ramp to 4 us.
 - The headroom bench reads each device's Vdsat from a copy of the device held at its terminal voltages, because extraction renumbers the devices. Under mismatch the copy draws its own threshold, so a sampled margin carries an error of about that threshold's sigma (2 to 3 mV for the PMOS cascodes and the comparator's pair).
