@@ -192,7 +192,7 @@ The preamplifier (16.2 by 81.3 um) and the comparator (15.4 by 61.5 um) are draw
 
 - The termination, bias, CMFB, detector and buffer are simulated from their schematics with estimated wire, and are not drawn.
 - The window's edges have a sigma of 3.0 to 4.2 mV over 30 samples, so at ss_hot the edge stands only 3.1 to 4.0 sigmas below 75 mV. The samples of the whole run stay within 34.0 to 67.9 mV, but a second draw (`signoff sim --seed 2`) put one sample at each common mode at ss_hot over the limit, at 75.8 and 76.2 mV. The detector's loads give most of the sigma.
-- Duty-cycle distortion follows each part's input offset and is larger at ff, 1.98 V, 85 C, which no corner holds, and in mismatch some parts there exceed 250 ps.
+- Duty-cycle distortion follows each part's input offset and is larger at ff, 1.98 V, 85 C, which no corner holds, and in mismatch some parts there exceed 250 ps (scratch runs of the extracted core with the kit's mismatch samples, outside the project's benches).
 - The detector loads each pad with 56 to 59 fF, about twice the plan's 30 fF; the delay rows include it.
 - Power-up on an open line has no row. A scratch copy of `wake_open` with VDD and IREF ramped from zero in 1 us and EN tied to VDD, run once at each corner, kept the filter's capacitor below 15 mV, so IDLE stayed set, and OUT at VDD from the end of the ramp to 4 us.
 - The headroom bench reads each device's Vdsat from a copy of the device held at its terminal voltages, because extraction renumbers the devices. Under mismatch the copy draws its own threshold, so a sampled margin carries an error of about that threshold's sigma (2 to 3 mV for the PMOS cascodes and the comparator's pair).
